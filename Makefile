@@ -4,7 +4,8 @@
 #                                  24 and 60 GHz tones), printing the gains and the calibrated code
 #   make test                      the tests: signoff run whole, the project's own tests, the pending list
 #   make bench B=sparam C=slow_hot one bench at one corner (signoff sim; not a sign-off)
-#   make sweep-iref                DR-4: IREF across one LSB at fast_cold (recorded, failures too)
+#   make iref-sweep                DR-4, DR-13: IREF across one LSB at tt and fast_cold (recorded, failures too)
+#   make cal-mismatch              cal over 16 fixed seeds at slow_hot and fast_cold (recorded, failures too)
 #
 # Set-up is part of every target: a Python venv with the pinned packages and the logic's
 # Icarus image for d_cosim. Tools used as installed: signoff, ngspice, iverilog, the kit.
@@ -18,7 +19,7 @@ B ?= chain
 C ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup demo bench check-names test test-own pending sweep-iref clean
+.PHONY: setup demo bench check-names test test-own pending clean
 
 setup: $(VENV)/.installed rtl
 

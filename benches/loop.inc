@@ -9,14 +9,16 @@
 .include cells/lna.spice
 .include cells/okadualband.spice
 
-* ---- supplies: real ramps through small source resistances; currents are read from
-* the V sources (i(vvcca) is the core current)
+* ---- supplies: real ramps from the board, each through the stated pin model (0.5 nH and 0.5 ohm,
+* benches/include/supply_pin.inc; DR-14) onto the die's rail; currents are read from the
+* V sources (i(vvcca) is the core current)
+.include benches/include/supply_pin.inc
 vvcca vcca_s 0 pwl(0 0 {t_vc} 0 {t_vc+tr_sup} {vdd})
-rvcca vcca_s vcca 0.2
+xpvcca vcca_s vcca supply_pin
 vvccb vccb_s 0 pwl(0 0 {t_vc} 0 {t_vc+tr_sup} {vdd})
-rvccb vccb_s vccb 0.2
+xpvccb vccb_s vccb supply_pin
 vvddl vddl_s 0 pwl(0 0 {t_vl} 0 {t_vl+tr_sup} {vddl})
-rvddl vddl_s vddl 0.2
+xpvddl vddl_s vddl supply_pin
 
 * ---- clock: 10 MHz, 0.5 ns edges, 50 ohm source; EN: 1 ns edge, 50 ohm source
 vclk clk_s 0 pulse(0 {vddl} {t_clk} 0.5n 0.5n 49.5n 100n)

@@ -148,39 +148,64 @@ XMCD VDDL VDDL XD GND sg13_hv_nmos w=300u l=0.45u ng=15 as=60p ad=60p ps=326u pd
 XMPD PD PD VCCB VCCB sg13_hv_pmos w=200u l=1u ng=9 as=41.33p ad=41.33p ps=225.9u pd=225.9u
 XMPO BL PD VCCB VCCB sg13_hv_pmos w=200u l=1u ng=9 as=41.33p ad=41.33p ps=225.9u pd=225.9u
 
+* ---- unit resistors (DR-13): every emitter resistor of the master, the replica and the stages is
+* the 400 ohm rppd unit RE_U (w=1u l=1.284u, one per emitter), every base feed the 8 kohm unit RB_U
+* (w=0.5u l=15.478u; 4 in series = 32 kohm per emitter here, 3 and 4 in parallel in the stages),
+* every bias-line tap the 80 ohm unit TAP_U (w=4u l=0.964u): one w and l a family, so the units'
+* contact resistance (35 ohm um an end, its own temperature coefficient) cancels in the ratios.
 * ---- master: one npn13G2 Nx=1 at J0 = 0.5 mA, diode-connected through its own 32 kohm base
 * feed (R_B x emitters = 32 kohm), R_E = 400 ohm (0.2 V): V_BL ~1.1 V, V_CE = V_BE + I_B R_B ~0.9 V.
 XQM BL BM EM GND npn13G2 Nx=1
-XRBM BL BM GND rppd w=0.5u l=62.74u
-XREM EM GND GND rppd w=2u l=2.824u
+XRBM1 BL BM1 GND rppd w=0.5u l=15.478u           ; RB_U, 4 in series: 32 kohm
+XRBM2 BM1 BM2 GND rppd w=0.5u l=15.478u
+XRBM3 BM2 BM3 GND rppd w=0.5u l=15.478u
+XRBM4 BM3 BM GND rppd w=0.5u l=15.478u
+XREM EM GND GND rppd w=1u l=1.284u              ; RE_U 400 ohm
 * bias line decoupling, 2.5 pF MIM (40.8 um square, 2.6 ohm at 24 GHz; 3 x 2.5 pF keeps the
 * replica's settling <= 33 ns at the slow corners, 3 x 4 pF took 44.5 ns). Each tap leaves the
 * line through its own rppd with equal R x emitters (320 ohm emitter) and, for VB1/VB2, its own
 * 2.5 pF MIM: the stages' feeds are isolated at RF and every tap drops the same (< 0.5 mV).
 XCBL BL GND cap_cmim w=40.8u l=40.8u
 * VB1 tap, stage one (12 emitters, the RF owner's count): 26.7 ohm
-XRV1 BL VB1 GND rppd w=10u l=0.757u
+XRV1A BL VB1 GND rppd w=4u l=0.964u            ; 3 x TAP_U in parallel: 26.7 ohm
+XRV1B BL VB1 GND rppd w=4u l=0.964u
+XRV1C BL VB1 GND rppd w=4u l=0.964u
 XCV1 VB1 GND cap_cmim w=40.8u l=40.8u
 * VB2 tap, stage two (16 emitters): 20 ohm
-XRV2 BL VB2 GND rppd w=10u l=0.5u
+XRV2A BL VB2 GND rppd w=4u l=0.964u            ; 4 x TAP_U in parallel: 20 ohm
+XRV2B BL VB2 GND rppd w=4u l=0.964u
+XRV2C BL VB2 GND rppd w=4u l=0.964u
+XRV2D BL VB2 GND rppd w=4u l=0.964u
 XCV2 VB2 GND cap_cmim w=40.8u l=40.8u
 * replica tap (4 emitters): 80 ohm
-XRVR BL BLR GND rppd w=4u l=0.964u
+XRVR BL BLR GND rppd w=4u l=0.964u             ; 1 x TAP_U: 80 ohm
 
-* ---- replica: 4 separate npn13G2 Nx=1 (DR-1), each R_E = 400 ohm and a 32 kohm feed from the
+* ---- replica: 4 separate npn13G2 Nx=1 (DR-1), each R_E = RE_U and a 4 x RB_U feed from the
 * replica tap BLR, the same density rule as the core; collectors on VREP.
 XQR0 VREP BR0 ER0 GND npn13G2 Nx=1
-XRBR0 BLR BR0 GND rppd w=0.5u l=62.74u
-XRER0 ER0 GND GND rppd w=2u l=2.824u
+XRBR0A BLR BR0A GND rppd w=0.5u l=15.478u       ; RB_U, 4 in series: 32 kohm
+XRBR0B BR0A BR0B GND rppd w=0.5u l=15.478u
+XRBR0C BR0B BR0C GND rppd w=0.5u l=15.478u
+XRBR0D BR0C BR0 GND rppd w=0.5u l=15.478u
+XRER0 ER0 GND GND rppd w=1u l=1.284u            ; RE_U 400 ohm
 XQR1 VREP BR1 ER1 GND npn13G2 Nx=1
-XRBR1 BLR BR1 GND rppd w=0.5u l=62.74u
-XRER1 ER1 GND GND rppd w=2u l=2.824u
+XRBR1A BLR BR1A GND rppd w=0.5u l=15.478u       ; RB_U, 4 in series: 32 kohm
+XRBR1B BR1A BR1B GND rppd w=0.5u l=15.478u
+XRBR1C BR1B BR1C GND rppd w=0.5u l=15.478u
+XRBR1D BR1C BR1 GND rppd w=0.5u l=15.478u
+XRER1 ER1 GND GND rppd w=1u l=1.284u            ; RE_U 400 ohm
 XQR2 VREP BR2 ER2 GND npn13G2 Nx=1
-XRBR2 BLR BR2 GND rppd w=0.5u l=62.74u
-XRER2 ER2 GND GND rppd w=2u l=2.824u
+XRBR2A BLR BR2A GND rppd w=0.5u l=15.478u       ; RB_U, 4 in series: 32 kohm
+XRBR2B BR2A BR2B GND rppd w=0.5u l=15.478u
+XRBR2C BR2B BR2C GND rppd w=0.5u l=15.478u
+XRBR2D BR2C BR2 GND rppd w=0.5u l=15.478u
+XRER2 ER2 GND GND rppd w=1u l=1.284u            ; RE_U 400 ohm
 XQR3 VREP BR3 ER3 GND npn13G2 Nx=1
-XRBR3 BLR BR3 GND rppd w=0.5u l=62.74u
-XRER3 ER3 GND GND rppd w=2u l=2.824u
+XRBR3A BLR BR3A GND rppd w=0.5u l=15.478u       ; RB_U, 4 in series: 32 kohm
+XRBR3B BR3A BR3B GND rppd w=0.5u l=15.478u
+XRBR3C BR3B BR3C GND rppd w=0.5u l=15.478u
+XRBR3D BR3C BR3 GND rppd w=0.5u l=15.478u
+XRER3 ER3 GND GND rppd w=1u l=1.284u            ; RE_U 400 ohm
 
 * ---- Rrep and Rref: twelve identical rppd units of 1.3 kohm (w=2u), common centroid in one row:
 *   dummy | P1 P2 P3 P4 P5 | F1 F2 | P6 P7 P8 P9 P10 | dummy
@@ -198,4 +223,38 @@ XRP9 VDDL VREP GND rppd w=2u l=9.789u
 XRP10 VDDL VREP GND rppd w=2u l=9.789u
 XRF1 VDDL RFM GND rppd w=2u l=9.789u
 XRF2 RFM IREF GND rppd w=2u l=9.789u
+
+* ---- supply decoupling (DR-14). VCCB, the mirror's rail: one undamped 0.6 pF RF unit and a damped
+* bulk branch, 2 x 2.4 pF in series with 11.8 ohm, q ~1.2 against the pin's 0.5 nH (supply_z).
+* VDDL, the logic rail, which also returns the upper protection diodes (their 2 x 1.2 pF of RF
+* units sit in esd_half): the die's damped VDDL bulk is here, 6 x 2.4 pF in series with 6.6 ohm
+* (bulk : undamped ~6), q ~1.3, beside the replica and the comparator.
+XDBR VCCB DBV GND rppd w=20u l=0.64u             ; 11.8 ohm damping (contacts 3.5 ohm of it)
+XDBC1 DBV GND GND cap_rfcmim w=40u l=40u         ; 2.4 pF bulk
+XDBC2 DBV GND GND cap_rfcmim w=40u l=40u
+XDBU1 VCCB GND GND cap_rfcmim w=20u l=20u        ; 0.6 pF RF unit
+XDLR VDDL DLV GND rppd w=40u l=0.746u            ; 6.6 ohm damping
+XDLC1 DLV GND GND cap_rfcmim w=40u l=40u         ; 2.4 pF bulk
+XDLC2 DLV GND GND cap_rfcmim w=40u l=40u
+XDLC3 DLV GND GND cap_rfcmim w=40u l=40u
+XDLC4 DLV GND GND cap_rfcmim w=40u l=40u
+XDLC5 DLV GND GND cap_rfcmim w=40u l=40u
+XDLC6 DLV GND GND cap_rfcmim w=40u l=40u
+
+* ---- estimated wire loads (bias_dac is never drawn; Metal2-3 lines ~0.1 fF/um over substrate,
+* MOS drains' own junctions are in the device lines)
+CWX X GND 15f                                   ; X: ~150 um, the cascode source to 7 switch pairs
+CWXD XD GND 15f                                 ; XD: ~150 um, the dump diode to 7 switch pairs
+CWS5 S5 GND 30f                                 ; S5: ~300 um along 32 unit drains
+CWS4 S4 GND 15f                                 ; S4: ~150 um along 16 units
+CWS3 S3 GND 8f                                  ; S3: ~80 um along 8 units
+CWS2 S2 GND 4f                                  ; S2: ~40 um
+CWS1 S1 GND 2f                                  ; S1: ~20 um
+CWS0 S0 GND 2f                                  ; S0: ~20 um
+CWVBN VBN GND 60f                               ; VBN: ~600 um, the gate line of 66 unit devices
+CWPD PD GND 10f                                 ; PD: ~100 um, the mirror's gate line
+CWBL BL GND 10f                                 ; BL: ~100 um, the bias line to the master and the taps
+CWBLR BLR GND 5f                                ; BLR: ~50 um, the replica tap to four feeds
+CWREP VREP GND 10f                              ; VREP: ~100 um, four collectors, ten Rrep units, the comparator
+CWREF IREF GND 10f                              ; IREF: ~100 um, Rref to the pin and the comparator
 .ends bias_dac

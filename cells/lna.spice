@@ -5,4 +5,12 @@ XLE E GND ind_q12 L=76p                        ; Le: Re(Zin) = w_T Le ~ 110 ohm 
 *                                              so the base current at a given input power is lower: stage one P1dB (DR-9)
 XLP OUT1 IN2 ind_q12 L=319p                    ; Lp: interstage series peaking with C_EQ and stage two's input, lifts 60 GHz (DR-8)
 XS2 IN2 RFOUT VB2 VCCA GND stage2
+* estimated wire loads on the nets to the inductors' ports (TopMetal1 4 um wide, ~0.1 fF/um):
+CWE E GND 3f                                   ; E: ~30 um from stage one's emitter port to Le
+CWO OUT1 GND 3f                                ; OUT1: ~30 um from stage one's output port to Lp
+CWI IN2 GND 3f                                 ; IN2: ~30 um from Lp to stage two's input port
+* the output pad and its feed (the kit's bondpad model is empty), and the bias lines from bias_dac:
+CPADO RFOUT GND 20f                            ; RFOUT: pad and ~50 um of TopMetal2 feed, as RFIN's estimate
+CWV1 VB1 GND 20f                               ; VB1: ~200 um of Metal3 from bias_dac's tap to stage one
+CWV2 VB2 GND 20f                               ; VB2: ~200 um of Metal3 from bias_dac's tap to stage two
 .ends lna

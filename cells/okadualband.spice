@@ -62,4 +62,17 @@ xbo1   CODE1 c1_a   VDDL GND sg13g2_buf_2
 xbo0   CODE0 c0_a   VDDL GND sg13g2_buf_2
 xbodn  DONE  done_a VDDL GND sg13g2_buf_2
 xbosat SAT   sat_a  VDDL GND sg13g2_buf_2
+
+* ---- estimated wire loads on the nets between blocks (Metal2-3, ~0.1 fF/um over substrate); the
+* RF nets and the bias lines carry theirs in ladder and lna, the blocks' inner nets in the blocks
+cwd5   d5   GND 10f                     ; ~100 um from the buffer row to the DAC's switch column
+cwd4   d4   GND 10f
+cwd3   d3   GND 10f
+cwd2   d2   GND 10f
+cwd1   d1   GND 10f
+cwd0   d0   GND 10f
+cwdn   dn   GND 10f
+cwclk  clki GND 15f                     ; ~150 um from the clock buffer to the comparator and the logic
+cwcmp  cmpo GND 10f                     ; ~100 um from the comparator to its receiver
+cwrep  VREP GND 10f                     ; ~100 um between bias_dac's VREP and the comparator's INN
 .ends okadualband

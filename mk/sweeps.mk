@@ -1,6 +1,13 @@
-# mk/sweeps.mk: recorded sweeps, too long for CI (results written, failures too).
+# mk/sweeps.mk: recorded sweeps, too long for CI (results written to docs/records, failures too).
 
-.PHONY: iref-sweep
-# DR-4: IREF across one LSB at fast_cold, the calibrated error's +-1/2 LSB sawtooth
-iref-sweep: build/rtl/sar_cal.vvp
+.PHONY: iref-sweep cal-mismatch
+# DR-4, DR-13: IREF across one LSB at tt and at fast_cold, the calibrated error's +-1/2 LSB sawtooth
+iref-sweep: setup
+	python3 tests/iref_sweep.py docs/records/iref_lsb_tt.txt tt
 	python3 tests/iref_sweep.py docs/records/iref_lsb_fast_cold.txt fast_cold
+
+# DR-16 and the issue's mismatch record: cal over 16 fixed seeds at slow_hot and at fast_cold
+# (calibration error, lock time and the highest V_CE of every npn13G2 over each run)
+cal-mismatch: setup
+	python3 tests/cal_mismatch.py docs/records/cal_mismatch_slow_hot.txt slow_hot
+	python3 tests/cal_mismatch.py docs/records/cal_mismatch_fast_cold.txt fast_cold

@@ -1,18 +1,20 @@
 * bias_harness.inc: the bias side of an RF bench (owner: bias). Include it after the deck's
 * title; it needs {vdd} and {vddl} (signoff supplies both) and the listed cells bias_dac and
 * comparator. It leaves vb1, vb2 and vcca for the deck's lna and ends with no .control.
-*   nodes: vcca vccb vddl (supplies, each behind 50 mohm), vb1 vb2 (bias lines), vrep iref
+*   nodes: vcca vccb vddl (die rails, each behind its pin model), vb1 vb2 (bias lines), vrep iref
 *          (replica sense and reference, the comparator's INN and INP), cmp_out (buffered decision)
 *   sources the trim search alters: vtc5..vtc0 (code bits), vtdone (DONE), 0 or VDDL each
 *   reference: itref, 100 uA sunk out of IREF (the bench reference current)
 
-* ---- supplies, each through a small source resistance (vddl_src is read by the trim search)
+* ---- supplies: each board source feeds its die rail through the stated pin model (0.5 nH and
+* 0.5 ohm, benches/include/supply_pin.inc; DR-14); vddl_src is read by the trim search
+.include benches/include/supply_pin.inc
 vsa vcca_src 0 {vdd}
-rsa vcca_src vcca 0.05
+xpa vcca_src vcca supply_pin
 vsb vccb_src 0 {vdd}
-rsb vccb_src vccb 0.05
+xpb vccb_src vccb supply_pin
 vsl vddl_src 0 {vddl}
-rsl vddl_src vddl 0.05
+xpl vddl_src vddl supply_pin
 
 * ---- the bench reference: 100 uA out of the IREF pin
 itref iref 0 100u

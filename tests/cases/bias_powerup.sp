@@ -7,9 +7,11 @@
 * replica npn13G2 (limit 1.4 V).
 .param tb=0 tl=3u hi=1
 vsb vccb_src 0 pwl(0 0 {tb} 0 {tb+1u} {vdd})
-rsb vccb_src vccb 0.05
+* supplies through the stated pin model (0.5 nH, 0.5 ohm; DR-14)
+.include benches/include/supply_pin.inc
+xpvccb vccb_src vccb supply_pin
 vsl vddl_src 0 pwl(0 0 {tl} 0 {tl+1u} {vddl})
-rsl vddl_src vddl 0.05
+xpvddl vddl_src vddl supply_pin
 itref iref 0 100u
 rhi vddl tcr {hi > 0.5 ? 1k : 1e12}
 rlo tcr 0 {hi > 0.5 ? 1e12 : 1k}

@@ -6,11 +6,13 @@
 * of the value 180-195 ns after the change; negative = never entered) and settle_max_ns;
 * writes dac_settle.txt (time, I_rep) for docs/plots/bias_plots.py.
 vsa vcca_src 0 {vdd}
-rsa vcca_src vcca 0.05
+* supplies through the stated pin model (0.5 nH, 0.5 ohm; DR-14)
+.include benches/include/supply_pin.inc
+xpvcca vcca_src vcca supply_pin
 vsb vccb_src 0 {vdd}
-rsb vccb_src vccb 0.05
+xpvccb vccb_src vccb supply_pin
 vsl vddl_src 0 {vddl}
-rsl vddl_src vddl 0.05
+xpvddl vddl_src vddl supply_pin
 itref iref 0 100u
 vtc5 tc5 0 pwl(0 {1*vddl})
 vtc4 tc4 0 pwl(0 {0*vddl} 500n {0*vddl} 500.2n {1*vddl} 700n {1*vddl} 700.2n {0*vddl})

@@ -1,0 +1,69 @@
+"""The calibration loop over the kit's mismatch at one corner: cal with 16 fixed seeds (DR-16,
+issue record). Every sample's figures are written to the record, failures too.
+Usage: python3 tests/cal_mismatch.py OUTFILE CORNER
+The seeds are signoff's fixed mismatch draws (--samples 16), the same as the row
+cal_error_mismatch uses at tt. A record, not a gate: the limits are printed beside the figures.
+"""
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+from signoff_run import ROOT, CONFIG
+import re
+import subprocess
+
+SAMPLES = 16
+LIMITS = {'err_pct': ('<=', 5.0), 'lock_us': ('<=', 2.0), 'vce_max_v': ('<=', 1.4)}
+FIELDS = ['code', 'err_pct', 'lock_us', 'err_before_pct', 'vce_max_v', 'power_mw']
+
+
+def main():
+    out = Path(sys.argv[1])
+    corner = sys.argv[2]
+    cmd = ['signoff', 'sim', CONFIG, 'cal', '--corner', corner, '--samples', str(SAMPLES),
+           '-j', '2', '--out', f'build/records/cal_mismatch_{corner}']
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    rows = {}
+    for line in proc.stdout.splitlines():
+        m = re.match(r'cal (\S+?)(?: sample (\d+))?: (\w+=.*)$', line)
+        if not m or m.group(1) != corner:
+            continue
+        vals = {}
+        for item in m.group(3).split(', '):
+            k, _, v = item.partition('=')
+            try:
+                vals[k] = float(v)
+            except ValueError:
+                vals[k] = v
+        rows['nominal' if m.group(2) is None else int(m.group(2))] = vals
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with out.open('w') as fh:
+        fh.write(f'# cal over {SAMPLES} fixed mismatch seeds, corner {corner}, schematic, '
+                 f'{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC\n')
+        fh.write(f'# {" ".join(cmd)}\n')
+        fh.write('# sample, ' + ', '.join(FIELDS) + '\n')
+        misses = []
+        for key in ['nominal'] + list(range(1, SAMPLES + 1)):
+            f = rows.get(key)
+            if f is None:
+                fh.write(f'{key}, FAILED: no figures\n')
+                misses.append(f'{key}: no figures')
+                continue
+            fh.write(f'{key}, ' + ', '.join(str(f.get(n, 'missing')) for n in FIELDS) + '\n')
+            for n, (_, lim) in LIMITS.items():
+                v = f.get(n)
+                if not isinstance(v, float) or v > lim:
+                    misses.append(f'{key}: {n} = {v} (limit {lim})')
+        got = [rows[k] for k in rows if k != 'nominal']
+        for n in ('err_pct', 'lock_us', 'vce_max_v'):
+            vs = [f[n] for f in got if isinstance(f.get(n), float)]
+            if vs:
+                fh.write(f'# {n}: {min(vs):.4g} .. {max(vs):.4g} over {len(vs)} of {SAMPLES} samples\n')
+        fh.write('# misses: ' + ('; '.join(misses) if misses else 'none') + '\n')
+        if proc.returncode != 0:
+            fh.write(f'# signoff sim exited {proc.returncode}\n# ' + proc.stderr[-2000:].replace('\n', '\n# ') + '\n')
+    print(out.read_text())
+
+
+if __name__ == '__main__':
+    main()
