@@ -3,7 +3,8 @@
 The two tones run together from t_tone; the DFT of RFOUT and of the source EMF (rf_s) at
 each tone is taken over the last 2 ns of the run (24 periods of the tones' common 12 GHz,
 a whole number of periods of both, so the rectangular window leaks nothing), on a uniform
-0.25 ps grid interpolated from the simulator's points (>= 16 a 60 GHz period).
+0.25 ps grid interpolated from the simulator's points (>= 16 a 60 GHz period); a window with a
+simulator step over 1.1 ps (the step across its start included) is refused: -99.
   G_T = P_load / P_available = (|V_out|^2 / 2R) / (|V_s|^2 / 8R) = 4 |V_out|^2 / |V_s|^2
 margin_db = min(gain24_db - 12, gain60_db - 8): the specification's gains.
 """
@@ -28,7 +29,9 @@ def tone(t, y, f):
 def gains(t, w):
     t1 = t[-1]
     t0 = t1 - WINDOW
-    if t0 < t[0] or np.max(np.diff(t[t >= t0])) > 1.1e-12:
+    # every step that the interpolation uses, the one across t0 included
+    first = max(np.searchsorted(t, t0, side='right') - 1, 0)
+    if t0 < t[0] or np.max(np.diff(t[first:])) > 1.1e-12:
         raise ValueError('tone window too short or too coarse')
     grid = t0 + np.arange(int(round(WINDOW / 0.25e-12))) * 0.25e-12
     vs = np.interp(grid, t, w['rf_s'])
@@ -37,6 +40,8 @@ def gains(t, w):
     for k, f in TONES.items():
         out[f'gain{k}_db'] = 20 * np.log10(2 * abs(tone(grid, vo, f)) / abs(tone(grid, vs, f)))
     out['margin_db'] = min(out[f'gain{k}_db'] - LIMITS[k] for k in TONES)
+    if not all(np.isfinite(v) for v in out.values()):
+        raise ValueError(f'no tone measured: {out}')
     return out
 
 

@@ -170,9 +170,13 @@ LOOP_VECTORS = ['ivcca', 'ivccb', 'ivddl', 'vcca_s', 'vccb_s', 'vddl_s', 'en', '
 
 
 def print_figures(f, names=None):
+    """'name = value' lines, every digit (repr), so rounding never moves a figure across its
+    limit; a name asked for but not measured, or measured as NaN, prints the failing value."""
     for k in names or f:
-        v = f[k]
-        print(f'{k} = {v:.6g}' if isinstance(v, float) else f'{k} = {v}')
+        v = f.get(k, FAIL)
+        if isinstance(v, float) and not np.isfinite(v):
+            v = FAIL
+        print(f'{k} = {float(v)!r}' if isinstance(v, float) else f'{k} = {v}')
 
 
 def main(names=None, data='cal.txt'):
@@ -181,7 +185,7 @@ def main(names=None, data='cal.txt'):
         f = loop_figures(t, w, deck_params())
     except Exception as exc:          # no data: every figure fails, none is stale
         print(f'loop_post: {exc}', file=sys.stderr)
-        f = {k: FAIL for k in ('err_pct', 'lock_us', 'err_before_pct', 'power_mw', 'code')}
+        f = {k: FAIL for k in names or ('err_pct', 'lock_us', 'err_before_pct', 'power_mw', 'code')}
     print_figures(f, names)
     return f
 

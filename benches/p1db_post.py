@@ -2,8 +2,9 @@
 """p1db post: reads p1db.dat that benches/p1db.sp wrote (pairs of input power in dBm and the
 24 GHz output amplitude in volts across 50 ohm) and prints ip1db_dbm, the available input power
 at which the gain is 1 dB below its small-signal value (the lowest step), interpolated
-linearly between steps. Prints -99 if the file is missing or the gain never falls by 1 dB
-within the sweep."""
+linearly between steps. Prints -99 if the file is missing or garbled or the gain never falls by
+1 dB within the sweep. Values print with every digit (repr), so rounding never moves a figure
+across its limit."""
 import os
 import sys
 
@@ -30,17 +31,17 @@ def main():
         vals = np.array(open(path).read().split(), dtype=float).reshape(-1, 2)
         order = np.argsort(vals[:, 0])
         pin, aout = vals[order, 0], vals[order, 1]
-        if len(pin) < 3 or np.any(aout <= 0):
-            raise ValueError("too few or empty steps")
+        if len(pin) < 3 or not np.all(np.isfinite(vals)) or np.any(aout <= 0):
+            raise ValueError("too few, empty or non-numeric steps")
         p1, g0 = ip1db(pin, aout)
         for p, a in zip(pin, aout):
             g = 10 * np.log10(a ** 2 / (2 * RLOAD) / 1e-3) - p
             print(f"p1db step: input {p:.1f} dBm, gain {g:.2f} dB")
-        print(f"gain_ss_db = {g0:.3f}")
     except Exception as exc:
         print(f"p1db_post: {exc}", file=sys.stderr)
-        p1 = -99.0
-    print(f"ip1db_dbm = {p1:.3f}")
+        p1, g0 = -99.0, -99.0
+    print(f"gain_ss_db = {float(g0)!r}")
+    print(f"ip1db_dbm = {float(p1)!r}")
 
 
 if __name__ == "__main__":
