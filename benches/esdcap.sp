@@ -4,27 +4,12 @@
 * overlap cbco, the lower diodes' collector-substrate part). cj0_ff is the base-collector
 * depletion part only (the card's cjc and cjep terms): the difference between a run with the
 * global vbic_cjc at the corner's value and one with vbic_cjc = 0 (alterparam + reset).
-* Simulated at 1 GHz, where the series resistances are negligible.
+* Simulated at 1 GHz, where the series resistances are negligible. The measurement is
+* benches/include/cj0_measure.inc.
 VN1 n1 0 dc 0 ac 1
 VN2 n2 0 dc 0 ac 1
 VDL vddl 0 dc 0
 XP n1 vddl 0 esd_half
 XB n2 vddl 0 esd_half
-.control
-ac lin 1 1e9 1e9
-let ct = -imag(i(vn1) + i(vn2)) / (2*pi*1e9) * 1e15
-set ct_full = "$&ct"
-alterparam vbic_cjc = 0
-reset
-ac lin 1 1e9 1e9
-let cz = -imag(i(vn1) + i(vn2)) / (2*pi*1e9) * 1e15
-let cterm_ff = $ct_full
-let cj0_ff = $ct_full - cz
-let cnojunction_ff = cz
-if cj0_ff < 0.1
-  echo esdcap: vbic_cjc did not move the capacitance
-  let cj0_ff = -99
-end
-print cterm_ff cj0_ff cnojunction_ff
-.endc
+.include benches/include/cj0_measure.inc
 .end
