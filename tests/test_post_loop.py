@@ -56,7 +56,7 @@ def ramp(t, t0, tr, v):
 def loop_case(final=1.02, en=True, glitch=True, seed=1):
     """(t, {vector: values}) of a synthetic calibration; `final` is I_core / target at the end."""
     rng = np.random.default_rng(seed)
-    dt = rng.uniform(0.1e-9, 0.3e-9, int(T_END / 0.1e-9))     # uneven steps, like a simulator
+    dt = rng.uniform(0.2e-9, 0.6e-9, int(T_END / 0.2e-9))     # uneven steps, like a simulator
     t = np.concatenate(([0.0], np.cumsum(dt)))
     t = t[t < T_END]
     knots = [1.55e-6, T_EN, T_EN + 1e-9, T_DONE] + [s[0] for s in SEARCH]
@@ -122,8 +122,8 @@ POWER = {'vcca': V['vcca'] * I_FINAL * 1e3, 'vccb': V['vccb'] * I_B * 1e3,
 
 
 def lock_us(final):
-    """From 0.9 to `final` x target at 2.15 us: the 100 ns mean enters the band (final - 0.05)
-    / (final - 0.9) of a period before 2.25 us."""
+    """From 0.9 to `final` x target at 2.15 us: the 100 ns mean enters the band (final - 0.95)
+    / (final - 0.9) of a period before 2.25 us; lock_us counts from EN's crossing of VDDL / 2."""
     return (2.25e-6 - 0.1e-6 * (final - 0.95) / (final - 0.9) - T_CROSS) * 1e6
 
 
