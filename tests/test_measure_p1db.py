@@ -5,7 +5,8 @@ file the bench includes) on a known circuit under the bench's node names
 - The sweep and the DFT: the output is a cubic of the input, gg (u - u^3 / (3 aa^2)), with a
   u^2 term and a DC level on top, so its 24 GHz amplitude at each step is known,
   gg (U - U^3 / (4 aa^2)), U being g_b times half the EMF amplitude sqrt(8 x 50 ohm x P); aa is
-  chosen for a 1 dB point at -16.5 dBm. Every step of p1db.dat must match, and
+  chosen for a 1 dB point at -16.5 dBm. A line delays it by 31.125 periods: 45 degrees off the
+  source, and zero until 31.125 periods, so a DFT window longer than 4.875 periods is seen. Every step of p1db.dat must match, and
   benches/p1db_post.py must read the file as written and land within the linear
   interpolation's error (0.033 dB on this curve) of -16.5 dBm.
 - vce_peak_v, the worst of 21 V_CE probes over the -20 dBm run: once with the probes rising
