@@ -79,3 +79,14 @@ def test_failing_value(tmp_path, case):
         path.write_text(steps_text(PIN[:2], amp[:2]))
     vals, log = run(path)
     assert vals['ip1db_dbm'] == -99.0, log
+
+
+def test_printing_never_rounds_across_a_limit(tmp_path):
+    # drop 0.5 dB at -22 dBm and 1.0001 dB at -20: the 1 dB point is at -20.0004 dBm, under the
+    # row's -20 (three decimals would print -20.000)
+    drop = [0, 0.1, 0.3, 0.5, 1.0001, 1.2, 1.5, 1.8, 2.0, 2.3, 2.6, 3.0]
+    path = tmp_path / 'p1db.dat'
+    path.write_text(steps_text(PIN, amplitudes(drop)))
+    vals, log = run(path)
+    assert vals['ip1db_dbm'] == pytest.approx(-22 + 0.5 * 2 / 0.5001, abs=1e-9), log
+    assert vals['ip1db_dbm'] < -20.0, log

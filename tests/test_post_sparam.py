@@ -201,3 +201,11 @@ def test_main_fails_on_bad_input(tmp_path, damage):
     assert set(vals) == set(sparam_post.FAILING), out
     for k, v in sparam_post.FAILING.items():
         assert vals[k] == v, (k, out)
+
+
+def test_printing_never_rounds_across_a_limit(tmp_path):
+    # S11 = 0.50004, S22 = 0, S12 S21 = 0.5: K = 1.25 - 0.50004^2 = 0.99996, under the row's 1
+    # (four significant digits would print 1)
+    vals, out = run(write_s2p(tmp_path, 'edge', constant(0.50004, 0.5, 1.0, 0)))
+    assert vals['k_min'] == pytest.approx(1.25 - 0.50004 ** 2, rel=1e-9), out
+    assert vals['k_min'] < 1.0, out
