@@ -3,7 +3,7 @@
 * this corner's transistors; the RF ports are then swept 1-100 GHz in 0.5 GHz steps. RFIN is the
 * 50 ohm port 1 (DC-coupled, 0 V), RFOUT the 50 ohm port 2. wrs2p writes lna.s2p into the run
 * folder; sparam_post.py reads it with scikit-rf and prints s11_24_db s11_60_db gain24_db
-* gain60_db k_min ripple24_db ripple60_db.
+* gain60_db k_min (with delta_max) mu_min ripple24_db ripple60_db.
 .include benches/include/bias_harness.inc
 .include cells/ladder.spice
 .include cells/lna.spice
