@@ -3,9 +3,6 @@
 * and bias DAC on a 10 MHz clock; figures from benches/cal_post.py (I_core, lock, power)
 * and from the V_CE probes below (every npn13G2 from t = 0).
 
-* target I_VCCA = K x IREF = 28 emitters x 0.5 mA + the VCCA bleeders and cascode-bias
-* dividers (0.535 mA, measured by cal at tt with EN low), over IREF = 100 uA.
-.param K = 145.35
 .param iref = 100u
 * timeline: VDDL ramps first (10 ns .. 0.41 us), VCCA and VCCB after it (0.2 .. 0.6 us); the clock
 * runs from 0.45 us with EN low; EN rises at 1.53 us (between clock edges); 3 us after it.

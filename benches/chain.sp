@@ -3,8 +3,6 @@
 * for 3 ns; benches/chain_post.py takes the DFT of RFOUT at both tones over the last 2 ns
 * (24 periods of the tones' common 12 GHz) and prints the transducer gains into 50 ohm.
 
-* K: target I_VCCA / IREF, as in benches/cal.sp
-.param K = 145.35
 .param iref = 100u
 .param tr_sup = 0.4u
 .param t_vl = 10n

@@ -1,8 +1,6 @@
 * iref_lsb (DR-4): the cal bench for the IREF sweep across one LSB (make iref-sweep, at
 * fast_cold): signoff's --at iref=... sets the reference; the calibrated error must follow a
 * +-1/2 LSB sawtooth (round to nearest with the DONE half-unit).
-* K: target I_VCCA / IREF, as in benches/cal.sp
-.param K = 145.35
 .param iref = 100u
 .param tr_sup = 0.4u
 .param t_vl = 10n

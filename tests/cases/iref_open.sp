@@ -2,8 +2,6 @@
 * above VREP at every trial, the search clears every bit and must end at code 0 with SAT high,
 * the core at its bleeder current, and no npn13G2 above 1.4 V. Prints vce_max_v and the
 * outcome (code, done, sat) through benches/cal_post.py.
-* K: target I_VCCA / IREF, as in benches/cal.sp
-.param K = 145.35
 .param iref = 0
 .param tr_sup = 0.4u
 .param t_vl = 10n

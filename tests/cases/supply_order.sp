@@ -2,8 +2,6 @@
 * only after them (0.6 .. 1.0 us): the bias DAC, comparator and logic are unpowered while the
 * RF stages are up. Prints vce_max_v over the whole run from t = 0 and the calibration's
 * outcome (code, done, sat, err_pct) through benches/cal_post.py.
-* K: target I_VCCA / IREF, as in benches/cal.sp
-.param K = 145.35
 .param iref = 100u
 .param tr_sup = 0.4u
 .param t_vc = 10n
