@@ -6,8 +6,9 @@
 #   make bench B=sparam C=slow_hot one bench at one corner (signoff sim; not a sign-off)
 #   make sweep-iref                DR-4: IREF across one LSB at fast_cold (recorded, failures too)
 #
-# Set-up is part of every target: a Python venv with the pinned packages and the logic's
-# Icarus image for d_cosim. Tools used as installed: signoff, ngspice, iverilog, the kit.
+# Set-up is part of every target: a Python venv with the pinned packages, the logic's
+# Icarus image for d_cosim and the drawn cells' GDS (mk/layout.mk). Tools used as installed:
+# signoff, ngspice, iverilog, KLayout, the kit.
 
 SHELL   := /bin/bash
 CONFIG  := signoff/okadualband.toml
@@ -20,7 +21,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup demo bench check-names test test-own pending sweep-iref clean
 
-setup: $(VENV)/.installed rtl
+setup: $(VENV)/.installed rtl layout
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
