@@ -48,7 +48,7 @@ class Net:
             self.metal[lower].merge()
             both = self.metal[lower] & self.metal[upper]
             layer, size, space, enc = VIAS[lower]
-            fits = both.sized(-round(enc / dbu))  # where a via's centre area may lie
+            fits = both.sized(-round(enc / dbu))  # a via lies wholly inside this
             pitch, s = round((size + space) / dbu), round(size / dbu)
             cuts = pya.Region()
             box = fits.bbox()
@@ -102,10 +102,11 @@ def esd_half(ly):
     top = ly.create_cell("esd_half")
     gnd, n, vddl = Net(top, "GND"), Net(top, "N"), Net(top, "VDDL")
 
-    # The two diodes side by side in one row, 20.5 um apart (their substrate rings 0.85 um apart).
+    # The two diodes side by side in one row, 20.5 um apart (their pSD outlines 0.85 um apart).
     # The lower diode XDL is mirrored so that its collector (N) faces down, as does the upper
     # diode's base/emitter (N): the node N is one short wide strap under both. Their other
     # terminals face up: XDL's base/emitter to the ground bus, XDU's collector to VDDL.
+    # yd puts the row's top (XDU's VDDL stack, up to yd + 3.96) 0.64 um under the ground bus.
     yd = -10.2
     dl = npn(top, 8, 3.35, yd, flip=True)    # XDL: collector N (down), base+emitter GND (up)
     du = npn(top, 8, 23.85, yd)              # XDU: collector VDDL (up), base+emitter N (down)
@@ -139,7 +140,7 @@ def esd_half(ly):
 
     # VDDL: XDU's collector strip grown up 2.5 um on Metal1; above the strip (0.7 um clear of
     # XDU's emitter bar, N: 1.6 fF less N-to-VDDL than at 0.25 um) a Metal2-to-TopMetal1 stack
-    # 14.8 um wide with one row of TopVia1, and TopMetal1 rising from it to a bar that joins
+    # 14.8 um wide with one row of 16 TopVia1, and TopMetal1 rising from it to a bar that joins
     # both PLUS feeds (y -5.6 .. -3.6, over the ground bus: VDDL-to-GND capacitance only).
     top_c = du["c"].top + 2.5
     vddl.box("M1", "M1", du["c"].left, du["c"].bottom, du["c"].right, top_c)
