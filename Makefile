@@ -7,8 +7,9 @@
 #   make iref-sweep                DR-4, DR-13: IREF across one LSB at tt and fast_cold (recorded, failures too)
 #   make cal-mismatch              cal over 16 fixed seeds at slow_hot and fast_cold (recorded, failures too)
 #
-# Set-up is part of every target: a Python venv with the pinned packages and the logic's
-# Icarus image for d_cosim. Tools used as installed: signoff, ngspice, iverilog, the kit.
+# Set-up is part of every target: a Python venv with the pinned packages, the logic's
+# Icarus image for d_cosim and the drawn cells' GDS (mk/layout.mk). Tools used as installed:
+# signoff, ngspice, iverilog, KLayout, the kit.
 
 SHELL   := /bin/bash
 CONFIG  := signoff/okadualband.toml
@@ -21,7 +22,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup demo bench check-names test test-own pending clean
 
-setup: $(VENV)/.installed rtl
+setup: $(VENV)/.installed rtl layout
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
