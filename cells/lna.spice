@@ -1,9 +1,9 @@
 * lna: stage one + stage two with their inductors (ind_q12, outside the drawn core).
 .subckt lna B RFOUT VB1 VB2 VCCA GND
 XS1 B E OUT1 VB1 VCCA GND stage1
-XLE E GND ind_q12 L=5.57e-11                        ; Le: Re(Zin) = w_T Le ~ 110 ohm at the base; the ladder steps 50 ohm up to it,
+XLE E GND ind_q12 L=6.892e-11                        ; Le: Re(Zin) = w_T Le ~ 110 ohm at the base; the ladder steps 50 ohm up to it,
 *                                              so the base current at a given input power is lower: stage one P1dB (DR-9)
-XLP OUT1 IN2 ind_q12 L=2.147e-10                    ; Lp: interstage series peaking with C_EQ and stage two's input, lifts 60 GHz (DR-8)
+XLP OUT1 IN2 ind_q12 L=2.212e-10                    ; Lp: interstage series peaking with C_EQ and stage two's input, lifts 60 GHz (DR-8)
 XS2 IN2 RFOUT VB2 VCCA GND stage2
 * estimated wire loads on the nets to the inductors' ports (TopMetal1 4 um wide, ~0.1 fF/um):
 CWE E GND 3f                                   ; E: ~30 um from stage one's emitter port to Le

@@ -32,10 +32,10 @@ XRE4A EI4 E GND rppd w=1e-6 l=1.284e-6
 XRE4B EI4 E GND rppd w=1e-6 l=1.284e-6
 XRE4C EI4 E GND rppd w=1e-6 l=1.284e-6
 * C_E: RF MIM across each R_E (bottom plate at E): the degeneration at RF is Le, not R_E
-XCE1 EI1 E GND cap_rfcmim w=1.938e-05 l=1.938e-05      ; 0.6 pF
-XCE2 EI2 E GND cap_rfcmim w=1.938e-05 l=1.938e-05
-XCE3 EI3 E GND cap_rfcmim w=1.938e-05 l=1.938e-05
-XCE4 EI4 E GND cap_rfcmim w=1.938e-05 l=1.938e-05
+XCE1 EI1 E GND cap_rfcmim w=1.168e-05 l=1.168e-05      ; 0.6 pF
+XCE2 EI2 E GND cap_rfcmim w=1.168e-05 l=1.168e-05
+XCE3 EI3 E GND cap_rfcmim w=1.168e-05 l=1.168e-05
+XCE4 EI4 E GND cap_rfcmim w=1.168e-05 l=1.168e-05
 * --- common-base device: two Nx = 8 (16 emitters, 0.375 mA/emitter). Its V_BC is ~+0.15 V (base
 *     1.88 V, collector 1.74 V): at 1 mA/emitter (one Nx = 6) it sat in high injection and the
 *     60 GHz gain was 3.7 dB lower. Mismatch does not matter here, two instances for Nx <= 10.

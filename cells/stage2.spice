@@ -7,9 +7,9 @@
 *     Driven through lna's interstage inductor Lp: C_EQ in series with the base capacitance
 *     resonates with Lp above 24 GHz, R_EQ damps it and passes the low frequencies, so the
 *     24 GHz gain drops while 60 GHz keeps its gain.
-XREQ IN NEQ GND rppd w=2e-6 l=1.87e-05        ; R_EQ 2.3 kohm
-XCEQ IN NEQ GND cap_rfcmim w=6.473e-06 l=6.473e-06   ; C_EQ ~46 fF
-XCC B2 NEQ GND cap_rfcmim w=2.326e-05 l=2.326e-05      ; C_C 0.6 pF coupling (DC block, 1.7 V -> 1.05 V)
+XREQ IN NEQ GND rppd w=2e-6 l=2.044e-05        ; R_EQ 2.3 kohm
+XCEQ IN NEQ GND cap_rfcmim w=6.716e-06 l=6.716e-06   ; C_EQ ~46 fF
+XCC B2 NEQ GND cap_rfcmim w=2.525e-05 l=2.525e-05      ; C_C 0.6 pF coupling (DC block, 1.7 V -> 1.05 V)
 * --- base feed: 4 x RB_U in parallel = 2.0 kohm for 16 emitters (R_B x emitters = 32 kohm)
 XRB1 VB2 B2 GND rppd w=0.5e-6 l=15.478e-6      ; RB_U 8 kohm
 XRB2 VB2 B2 GND rppd w=0.5e-6 l=15.478e-6
@@ -38,10 +38,10 @@ XRE4A EI4 GND GND rppd w=1e-6 l=1.284e-6
 XRE4B EI4 GND GND rppd w=1e-6 l=1.284e-6
 XRE4C EI4 GND GND rppd w=1e-6 l=1.284e-6
 XRE4D EI4 GND GND rppd w=1e-6 l=1.284e-6
-XCE1 EI1 GND GND cap_rfcmim w=7.748e-06 l=7.748e-06  ; ~70 fF: 1/(2 pi R_E C_E) ~ 23 GHz
-XCE2 EI2 GND GND cap_rfcmim w=7.748e-06 l=7.748e-06
-XCE3 EI3 GND GND cap_rfcmim w=7.748e-06 l=7.748e-06
-XCE4 EI4 GND GND cap_rfcmim w=7.748e-06 l=7.748e-06
+XCE1 EI1 GND GND cap_rfcmim w=6.336e-06 l=6.336e-06  ; ~70 fF: 1/(2 pi R_E C_E) ~ 23 GHz
+XCE2 EI2 GND GND cap_rfcmim w=6.336e-06 l=6.336e-06
+XCE3 EI3 GND GND cap_rfcmim w=6.336e-06 l=6.336e-06
+XCE4 EI4 GND GND cap_rfcmim w=6.336e-06 l=6.336e-06
 * --- common-base device: two Nx = 8 (0.5 mA/emitter), out of high injection at its low V_BC
 XQC C2 XCB MID GND npn13G2 Nx=8
 XQC2 C2 XCB MID GND npn13G2 Nx=8
@@ -62,9 +62,9 @@ XCX8 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 XRBL MID GND GND rppd w=1e-6 l=38.89e-6        ; 10 kohm bleeder (DR-3)
 * --- load, sized with the 50 ohm port: 100 ohm || 50 ohm = 33 ohm at RF, 0.8 V drop at 8 mA;
 *     8 mA x 33 ohm = 0.27 V peak at the port sets the output P1dB (DR-9)
-XRL VCCA C2 GND rppd w=10e-6 l=3.868e-06        ; 100 ohm
+XRL VCCA C2 GND rppd w=10e-6 l=3.2e-06        ; 100 ohm
 * --- output block (bottom plate on the port side, which the 50 ohm load holds)
-XCO C2 OUT GND cap_rfcmim w=2.372e-05 l=2.372e-05      ; 0.6 pF
+XCO C2 OUT GND cap_rfcmim w=2.315e-05 l=2.315e-05      ; 0.6 pF
 * --- VCCA decoupling beside the load (DR-14), as in stage1: four RF units and a damped bulk branch
 XCV1 VCCA GND GND cap_rfcmim w=20e-6 l=20e-6   ; 0.6 pF RF unit
 XCV2 VCCA GND GND cap_rfcmim w=20e-6 l=20e-6
