@@ -6,6 +6,7 @@
 #   make bench B=sparam C=slow_hot one bench at one corner (signoff sim; not a sign-off)
 #   make iref-sweep                DR-4, DR-13: IREF across one LSB at tt and fast_cold (recorded, failures too)
 #   make cal-mismatch              cal over 16 fixed seeds at slow_hot and fast_cold (recorded, failures too)
+#   make dr1-corners               DR-1 ratio over 16 seeds at tt, slow_hot, fast_cold (recorded)
 #
 # Set-up is part of every target: a Python venv with the pinned packages, the logic's
 # Icarus image for d_cosim and the drawn cells' GDS (mk/layout.mk). Tools used as installed:

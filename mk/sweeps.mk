@@ -11,3 +11,8 @@ iref-sweep: setup
 cal-mismatch: setup
 	python3 tests/cal_mismatch.py docs/records/cal_mismatch_slow_hot.txt slow_hot
 	python3 tests/cal_mismatch.py docs/records/cal_mismatch_fast_cold.txt fast_cold
+
+.PHONY: dr1-corners
+# DR-1, DR-13: the replica-to-core ratio over 16 seeds at tt, slow_hot and fast_cold
+dr1-corners: setup
+	python3 tests/dr1_corners.py docs/records/dr1_ratio_corners.txt

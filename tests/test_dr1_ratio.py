@@ -1,7 +1,7 @@
 """DR-1 own test: the spread of I_core / I_rep over 16 fixed mismatch seeds at tt.
 
 Runs the bench dr1_ratio (tests/cases/dr1_ratio.sp: replica in bias_dac, core = the lna's CE
-devices, one fixed bias) through signoff, reads each sample's `ratio`, and prints and records
+devices, at the code each sample's own trim search finds) through signoff, reads each sample's `ratio`, and prints and records
 the mean, sigma/mean and the worst deviation from the mean. The architecture's budget line for
 this spread is 1.9 % (3 sigma, random, replica-to-core area); a miss is printed and recorded
 here, not hidden. The test fails only when a simulation fails (or prints no ratio).
@@ -18,14 +18,14 @@ OUT = ROOT / "build" / "tests" / "dr1"
 SAMPLES = 16
 
 
-def run_samples():
-    cmd = ["signoff", "sim", "signoff/okadualband.toml", "dr1_ratio", "--corner", "tt",
-           "--samples", str(SAMPLES), "-j", "2", "--out", str(OUT.relative_to(ROOT))]
+def run_samples(corner="tt", out=OUT):
+    cmd = ["signoff", "sim", "signoff/okadualband.toml", "dr1_ratio", "--corner", corner,
+           "--samples", str(SAMPLES), "-j", "2", "--out", str(out.relative_to(ROOT))]
     run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     print(run.stdout[-2000:])
     assert run.returncode == 0, run.stdout + run.stderr
     ratios, currents = {}, {}
-    for log in sorted((OUT / "spec" / "dr1_ratio").glob("tt_sample_*/run.log")):
+    for log in sorted((out / "spec" / "dr1_ratio").glob(f"{corner}_sample_*/run.log")):
         text = log.read_text(errors="replace")
         m = re.search(r"^ratio\s*=\s*(\S+)", text, re.M)
         assert m, f"{log}: no ratio printed"
