@@ -2,6 +2,9 @@
 * IN: stage one's collector (DC ~1.70 V), through lna's Lp. OUT: RFOUT, MIM-coupled. VB2: bias line.
 * 8 mA at J0 = 0.5 mA/emitter (16 emitters): the larger stage, for the output P1dB (DR-9).
 * Unit resistors as in stage1 (DR-13): R_E from the 400 ohm unit RE_U, the feed from the 8 kohm RB_U.
+* Drawn by layout/core.py (build/gds/stage2.gds): the extracted layout carries the wiring
+* capacitance now, so this schematic holds the devices only (LVS refuses ideal elements). The
+* drawing puts RE_U at l = 1.285 um and RB_U at 15.48 um (the kit's 5 nm grid; LVS: within 1 %).
 .subckt stage2 IN OUT VB2 VCCA GND
 * --- interstage equaliser (DR-8): series R_EQ || C_EQ, then the MIM coupling C_C into the base.
 *     Driven through lna's interstage inductor Lp: C_EQ in series with the base capacitance
@@ -75,11 +78,4 @@ XCD1 VD GND GND cap_rfcmim w=40e-6 l=40e-6     ; 2.4 pF bulk
 XCD2 VD GND GND cap_rfcmim w=40e-6 l=40e-6
 XCD3 VD GND GND cap_rfcmim w=40e-6 l=40e-6
 XCD4 VD GND GND cap_rfcmim w=40e-6 l=40e-6
-* --- estimated wire loads until the layout exists (Metal2-3 lines ~0.1 fF/um over substrate)
-CWI IN GND 2f                                  ; IN: ~20 um, the port to the equaliser
-CWQ NEQ GND 1f                                 ; NEQ: ~10 um
-CWB B2 GND 3f                                  ; B2: ~30 um, four bases, the feed and C_C
-CWM MID GND 3f                                 ; MID: ~30 um
-CWC C2 GND 3f                                  ; C2: ~30 um, CB collectors, load and C_O
-CWX XCB GND 2f                                 ; XCB: ~20 um
 .ends stage2
