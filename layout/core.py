@@ -158,7 +158,373 @@ def esd_half(ly):
     return top
 
 
-CELLS = {"esd_half": esd_half}
+# ---- stage two (cells/stage2.spice) and its helpers ----------------------------------------------
+
+# The directions a cap_rfcmim's top-plate feed (PLUS, TopMetal1) may face; its bottom-plate feed
+# (MINUS, Metal5) faces the other way.
+FEED = {"left": pya.DTrans.R0, "down": pya.DTrans.R90, "right": pya.DTrans.R180, "up": pya.DTrans.R270}
+BAND = 2.0  # a cap_rfcmim's guard ring (Activ and Metal1): the outer 2 um of its outline
+
+
+def snap(v):
+    """v on the kit's 5 nm drawing grid."""
+    return round(v / 0.005) * 0.005
+
+
+def pins_on(top, p, metal):
+    """The pin boxes of a placed PCell (from place) on metal, in the top's coordinates."""
+    ly = top.layout()
+    return [s.bbox().to_dtype(ly.dbu).transformed(p["trans"]) for s in
+            pya.Region(p["cell"].begin_shapes_rec(ly.layer(METALS[metal], PIN))).merged().each()]
+
+
+def mim(top, w, x, y, feed, ax=0.0, ay=0.0):
+    """A square cap_rfcmim of side w (um), its PLUS feed facing feed. (x, y) is the point of its
+    ring's outline at the fractions ax, ay of the outline's width and height (0, 0 the lower left
+    corner; 0.5, 1 the middle of the top edge). Returns the two feeds' pin boxes, the ring (Region)
+    and the ring's outline (DBox)."""
+    ly, params = top.layout(), {"w": f"{w}u", "l": f"{w}u"}
+    cell = ly.create_cell("rfcmim", "SG13_dev", params)
+    box = pya.Region(cell.begin_shapes_rec(ly.layer(METALS["M1"], 0))).bbox().to_dtype(ly.dbu)
+    box = box.transformed(pya.DTrans(FEED[feed]))
+    x0, y0 = snap(x - ax * box.width() - box.left), snap(y - ay * box.height() - box.bottom)
+    p = place(top, "rfcmim", params, x0, y0, FEED[feed])
+    return {"plus": pins_on(top, p, "TM1")[0], "minus": pins_on(top, p, "M5")[0],
+            "ring": ring(top, p), "box": box.moved(x0, y0)}
+
+
+def res(top, w, l, x, y, across=False):
+    """An rppd of width w and length l (um), its body's lower right corner at (x, y) when across
+    (the body runs left from there), else its lower left corner (the body runs up). Returns its
+    two contact strips (Metal1): (lower, upper), or (left, right) when across. The length is
+    drawn on the 5 nm grid (1.284 um as 1.285): LVS compares sizes within 1 %."""
+    p = place(top, "rppd", {"w": f"{snap(w):.3f}u", "l": f"{snap(l):.3f}u"}, snap(x), snap(y),
+              pya.DTrans.R90 if across else pya.DTrans.R0)
+    a, b = p["M1"]
+    return tuple(sorted((a, b), key=lambda s: s.center().x if across else s.center().y))
+
+
+def grid(top, net, gnd, w, x0, y0, cols, rows):
+    """cols x rows cap_rfcmim units of side w, their rings 0.8 um apart, the array's lower left
+    corner at (x0, y0). Every PLUS feed faces down onto its own lower ring band; TopMetal1 over
+    those bands and over the side bands of every column joins them into net. Every MINUS feed
+    (up) is stacked down to its ring, and the rings join gnd. Returns the array's outline."""
+    units = [mim(top, w, x0, y0, "down")]
+    pitch = units[0]["box"].width() + 0.8
+    units += [mim(top, w, x0 + c * pitch, y0 + r * pitch, "down")
+              for r in range(rows) for c in range(cols) if (r, c) != (0, 0)]
+    outline = pya.DBox(x0, y0, x0 + cols * pitch - 0.8, y0 + rows * pitch - 0.8)
+    for u in units:
+        b, m = u["box"], u["minus"]
+        net.box("TM1", "TM1", b.left, b.bottom, b.right, b.bottom + BAND)
+        gnd.region("M1", "M1", u["ring"])
+        gnd.box("M1", "M5", m.left, m.bottom, m.right, m.top)
+    for c in range(cols + 1):  # the outer side bands, and the bars over both bands of each gap
+        xl = x0 + c * pitch - 0.8 - BAND if c else x0
+        xr = x0 + c * pitch + BAND if c < cols else outline.right
+        net.box("TM1", "TM1", max(xl, x0), y0, min(xr, outline.right), outline.top)
+    return outline
+
+
+def stack(net, box, lo="M1", hi="TM1"):
+    """A via stack on net over box, from metal lo to hi."""
+    net.box(lo, hi, box.left, box.bottom, box.right, box.top)
+
+
+def ground_plane(top, gnd, others, margin=1.0):
+    """GND on Metal1 over the whole cell but its devices, the insides of the MIM rings and the
+    others' lower metals: clear of every other net's Metal1 by 0.8 um and of its Metal2-Metal4 by
+    1 um, so no low-level signal wiring has the plane under it (Metal5 and TopMetal1 may)."""
+    ly, dbu = top.layout(), top.layout().dbu
+    um = lambda v: round(v / dbu)  # noqa: E731
+    plane = pya.Region(top.bbox().enlarged(um(margin), um(margin)))
+    keep = pya.Region()
+    for inst in top.each_inst():
+        box, name = inst.bbox(), inst.cell.basic_name()
+        if name == "npn13G2":
+            keep.insert(box.enlarged(um(0.6), um(0.6)))
+        elif name == "rppd":
+            keep.insert(box.enlarged(um(0.5), um(0.5)))
+        elif name == "rfcmim":
+            keep.insert(box.enlarged(um(-BAND), um(-BAND)))
+    for net in others:
+        keep += net.metal["M1"].sized(um(0.8))
+        for m in ("M2", "M3", "M4"):
+            keep += net.metal[m].sized(um(1.0))
+    plane -= keep
+    # 2 x 2 um holes on a 16 um grid: no solid Metal1 wider than 30 um (the slit rule Slt.c)
+    box, holes = plane.bbox(), pya.Region()
+    for x in range(box.left, box.right, um(16)):
+        for y in range(box.bottom, box.top, um(16)):
+            holes.insert(pya.Box(x + um(7), y + um(7), x + um(9), y + um(9)))
+    devices = pya.Region([inst.bbox() for inst in top.each_inst()])
+    plane -= holes.not_interacting(devices.sized(um(1.0))).inside(plane.sized(um(-1.0)))
+    plane = plane.sized(um(-0.5)).sized(um(0.5))  # no slivers under 1 um
+    gnd.region("M1", "M1", plane)
+
+
+def stage2(ly):
+    """Stage two of the LNA (cells/stage2.spice): the interstage equaliser (R_EQ || C_EQ, then C_C
+    into the bases), four common-emitter npn13G2 (Nx = 4) with their R_E || C_E, the common-base
+    pair (Nx = 8), its base bias and bypass, the load, the output MIM and the VCCA decoupling.
+
+    The signal runs up the middle (x = 0): IN at the bottom, the equaliser, C_C, the base net B2
+    up a Metal5 channel to the row of four CE, MID to the CB pair above them, C2 up to C_O and
+    OUT at the top. Beside the CB row the cascode-base bypass (two 2 x 2 arrays of C_X); R_L right
+    of C_O, the VCCA RF decoupling (2 x 2 C_V) right over R_L's top and the damped bulk branch
+    (R_D, 2 x 2 C_D) above that; the base bias of the CB (R3, the diode XQD, R1, R2) right of the
+    bypass array. A Metal1 ground plane fills the cell between the devices."""
+    # Every device size (cells/stage2.spice), name -> PCell parameters in um. The values that the
+    # re-tune moves (R_L and R_EQ length, C_E, C_EQ, C_C and C_O side) are placed with room for
+    # GROW times their value: a MIM 40 % larger in side, a resistor 30 % longer still fits, with
+    # every place below computed from this table (checked with all six grown, and all six at 0.7
+    # times their value: DRC and LVS clean). rppd lengths are drawn on the 5 nm grid (res).
+    SIZE = {
+        "XREQ": {"w": 2.0, "l": 20.44},    # R_EQ 2.3 kohm
+        "XCEQ": {"w": 6.716},              # C_EQ ~46 fF
+        "XCC": {"w": 25.25},               # C_C 0.6 pF
+        "XRB": {"w": 0.5, "l": 15.478},    # RB_U 8 kohm, four in parallel
+        "XQ": {"Nx": 4},                   # CE, four instances
+        "XRE": {"w": 1.0, "l": 1.284},     # RE_U 400 ohm, four in parallel per CE
+        "XCE": {"w": 6.336},               # C_E ~70 fF per CE
+        "XQC": {"Nx": 8},                  # CB, two instances
+        "XQD": {"Nx": 1},                  # the CB base's diode
+        "XR1": {"w": 1.0, "l": 41.0},      # 10.5 kohm
+        "XR2": {"w": 1.0, "l": 30.27},     # 7.8 kohm
+        "XR3": {"w": 1.0, "l": 78.04},     # 20 kohm
+        "XCX": {"w": 10.0},                # CB base bypass, eight units
+        "XRBL": {"w": 1.0, "l": 38.89},    # 10 kohm bleeder
+        "XRL": {"w": 10.0, "l": 3.2},      # R_L 100 ohm
+        "XCO": {"w": 23.15},               # C_O 0.6 pF
+        "XCV": {"w": 20.0},                # VCCA RF decoupling, four units
+        "XRD": {"w": 20.0, "l": 0.63},     # 11.7 ohm damping
+        "XCD": {"w": 40.0},                # bulk, four units
+    }
+    GROW = {"XREQ": 1.3, "XRL": 1.3, "XCE": 1.4, "XCEQ": 1.4, "XCC": 1.4, "XCO": 1.4}
+
+    def ring_max(name):  # the widest ring outline the re-tune may ask for
+        return snap(SIZE[name]["w"] * GROW.get(name, 1.0) + 2 * 5.6)
+
+    top = ly.create_cell("stage2")
+    N = {name: Net(top, name) for name in
+         ("IN", "NEQ", "B2", "VB2", "MID", "XCB", "Y", "C2", "OUT", "VCCA", "VD", "GND",
+          "EI1", "EI2", "EI3", "EI4")}
+    gnd = N["GND"]
+
+    # ---- the CE row: four Nx = 4 at y = 0, collectors up, bases down, one pitch P apart: the
+    # widest C_E ring under each one plus 0.8 um. Each emitter runs straight down on Metal2 to its
+    # four R_E units and its C_E, alike for all four (the same R_E, C_E and paths).
+    P = int((ring_max("XCE") + 0.8) * 10 + 0.999) / 10
+    xs = [(k - 1.5) * P for k in range(4)]
+    off = (SIZE["XQ"]["Nx"] - 1) * 1.85 / 2  # the emitters' middle from the device's origin
+    ce = [npn(top, SIZE["XQ"]["Nx"], x - off, 0.0) for x in xs]
+    y_ret = -6.9            # top of the R_E units' upper contacts
+    y_cem = -10.4           # top of the C_E rings, which grow down
+    for k, (x, q) in enumerate(zip(xs, ce)):
+        ei = N[f"EI{k + 1}"]
+        ei.box("M2", "M2", x - 1.0, y_ret - 0.3, x + 1.0, q["e"].top - 0.1)     # emitter strap
+        rl = SIZE["XRE"]["l"]
+        for dx in (-3.5, -1.5, 0.5, 2.5):   # four RE_U side by side, 2 um apart, under the strap
+            lo, hi = res(top, SIZE["XRE"]["w"], rl, x + dx, y_ret - 0.43 - rl)
+            gnd.box("M1", "M1", lo.left, y_cem - 1.0, lo.right, lo.top)         # down to the C_E ring
+        ei.box("M1", "M2", x - 3.48, y_ret - 0.3, x + 3.48, y_ret + 0.7)       # over the upper contacts
+        cap = mim(top, SIZE["XCE"]["w"], x, y_cem, "up", 0.5, 1.0)              # C_E, top plate up to EI
+        ei.box("M3", "TM1", x - 1.05, y_ret - 1.0, x + 1.05, y_ret + 1.1)
+        ei.box("TM1", "TM1", x - 1.5, cap["plus"].bottom, x + 1.5, y_ret + 1.1)
+        gnd.region("M1", "M1", cap["ring"])
+        stack(gnd, cap["minus"], "M1", "M5")
+
+    # ---- B2, an H on Metal5 (1 um): the channel from C_C feeds a trunk under the row in its
+    # middle; at each pair's gap (x = -P, +P) a riser to a branch under the two bases that face
+    # that gap, each met by a small stack at its base strip's end. Every base sees the same path
+    # from C_C (trunk P, riser, half a branch); no Metal1 wiring, which costs the most per um.
+    b2 = N["B2"]
+    y_br = -2.45            # bottom of the branches and of the stacks at the base ends
+    y_b2 = -4.4             # bottom of the trunk
+    for qa, qb, xg in ((ce[0], ce[1], -P), (ce[2], ce[3], P)):
+        for q, sd in ((qa, 1), (qb, -1)):   # the end of each base strip that faces the gap
+            xe = q["b"].right if sd > 0 else q["b"].left
+            pad = pya.DBox(min(xe - sd * 0.2, xe + sd * 0.8), y_br, max(xe - sd * 0.2, xe + sd * 0.8), y_br + 1.0)
+            b2.box("M1", "M1", pad.left, pad.bottom, pad.right, q["b"].top)
+            stack(b2, pad, "M1", "M5")
+        b2.box("M5", "M5", qa["b"].right - 0.2, y_br, qb["b"].left + 0.2, y_br + 1.0)    # branch
+        b2.box("M5", "M5", xg - 0.5, y_b2, xg + 0.5, y_br + 1.0)                        # riser
+    b2.box("M5", "M5", -P - 0.5, y_b2, P + 0.5, y_b2 + 1.0)                              # trunk
+
+    # ---- the base feed (4 x RB_U) across under the row, left of the channel: B2 ends at the
+    # channel, VB2 ends at the left, where the port is.
+    y_rb = snap(y_cem - ring_max("XCE") - 1.2)    # 1.2 um under the widest C_E ring
+    rbs = [res(top, SIZE["XRB"]["w"], SIZE["XRB"]["l"], -2.6, y_rb - 0.7 - 1.4 * i, across=True)
+           for i in range(4)]
+    lo_y, hi_y = rbs[-1][0].bottom, rbs[0][0].top
+    ym = snap((lo_y + hi_y) / 2)
+    b2.box("M1", "M1", rbs[0][1].left, lo_y, rbs[0][1].right, hi_y)
+    b2.box("M1", "M1", rbs[0][1].left, ym - 0.5, 0.5, ym + 0.5)
+    b2.box("M1", "M5", -0.5, ym - 0.5, 0.5, ym + 0.5)
+    N["VB2"].box("M1", "M2", rbs[0][0].right - 1.0, lo_y, rbs[0][0].right, hi_y)
+
+    # ---- C_C, top plate (B2) up; the channel (Metal5, 1 um) from its feed to the trunk.
+    y_cct = snap(lo_y - 1.6)                        # top of C_C's ring
+    cc = mim(top, SIZE["XCC"]["w"], 0.0, y_cct, "up", 0.5, 1.0)
+    b2.box("M5", "TM1", -1.05, cc["plus"].bottom, 1.05, cc["plus"].bottom + 2.1)
+    b2.box("M5", "M5", -0.5, y_cct, 0.5, y_b2 + 1.0)
+    gnd.region("M1", "M1", cc["ring"])
+
+    # ---- the equaliser under C_C: C_EQ (top plate IN down, bottom plate NEQ up to C_C's), R_EQ
+    # beside it from NEQ (top) down to IN.
+    ceq = mim(top, SIZE["XCEQ"]["w"], 0.0, cc["box"].bottom - 0.8, "down", 0.5, 1.0)
+    gnd.region("M1", "M1", ceq["ring"])
+    neq = N["NEQ"]
+    neq.box("M5", "M5", -1.5, ceq["minus"].bottom, 1.5, cc["minus"].top)
+    x_req = snap(ceq["box"].right + 1.0)
+    lreq = SIZE["XREQ"]["l"]
+    yq_top = ceq["box"].top - 0.3                  # top of R_EQ's upper contact
+    lo, hi = res(top, SIZE["XREQ"]["w"], lreq, x_req, yq_top - 0.43 - lreq)
+    neq.box("M1", "M5", hi.left, yq_top - 0.3, hi.right, yq_top + 0.7)
+    neq.box("M5", "M5", 0.0, yq_top - 0.3, hi.right, yq_top + 0.7)
+    inn = N["IN"]
+    y_in = min(lo.bottom - 1.8, ceq["box"].bottom - 2.6)
+    inn.box("M1", "M1", lo.left, y_in, lo.right, lo.top)
+    xc_ = lo.center().x
+    inn.box("M2", "M4", xc_ - 0.5, y_in, xc_ + 0.5, y_in + 1.0)
+    inn.box("M5", "TM1", xc_ - 1.05, y_in, xc_ + 1.05, y_in + 2.1)
+    inn.box("TM1", "TM1", -1.05, y_in, xc_ + 1.05, y_in + 2.1)
+    inn.box("TM1", "TM1", ceq["plus"].left, y_in, ceq["plus"].right, ceq["plus"].top)   # as wide as the feed
+
+    # ---- MID: each CE collector strip grown up on Metal1, one Metal2 line over all four (and on
+    # to the bleeder), a 2 um strap up from it into each CB emitter bar.
+    mid = N["MID"]
+    y_mid = 1.55                                   # 0.78 um clear of the CE emitter bars
+    for q in ce:
+        mid.box("M1", "M1", q["c"].left, q["c"].bottom, q["c"].right, y_mid + 1.05)
+    x_rbl = ce[0]["c"].left - 4.6
+    mid.box("M2", "M2", x_rbl, y_mid, ce[3]["c"].right, y_mid + 1.05)
+    lo, hi = res(top, SIZE["XRBL"]["w"], SIZE["XRBL"]["l"], x_rbl, y_mid + 1.65)   # bleeder, up
+    mid.box("M1", "M1", lo.left, y_mid, lo.right, lo.top)
+    gnd.box("M1", "M1", hi.left, hi.bottom, hi.right, hi.top + 1.5)
+
+    # ---- the CB pair, one above each CE pair, its emitter bar over the gap of that pair.
+    y_cb = 8.3
+    offc = (SIZE["XQC"]["Nx"] - 1) * 1.85 / 2
+    cb = [npn(top, SIZE["XQC"]["Nx"], sx * P - offc, y_cb) for sx in (-1, 1)]
+    for sx, q in zip((-1, 1), cb):
+        mid.box("M2", "M2", sx * P - 1.0, y_mid, sx * P + 1.0, q["e"].bottom + 0.3)
+
+    # ---- XCB: the two CB base strips joined and widened by one Metal1 strip under the pair, led out
+    # at both outer ends to a stack each and on TopMetal1 into the bypass array beside it (2 x 2 C_X
+    # each side, PLUS feeds down, TopMetal1 over the bands).
+    xcb = N["XCB"]
+    x_arr = snap(P * 1.5 + ring_max("XCE") / 2 + 4.0)     # inner edge of each bypass array
+    y_arr = snap(y_cem - ring_max("XCE") + 0.4)
+    xcb.box("M1", "M1", cb[0]["b"].left, cb[0]["b"].bottom - 0.9, cb[1]["b"].right, cb[0]["b"].top)  # both bases
+    for sx, q in zip((-1, 1), cb):
+        xo = q["b"].left if sx < 0 else q["b"].right
+        xe = xo - 5.15 if sx < 0 else xo + 5.15
+        xcb.box("M1", "M1", min(xo, xe), q["b"].bottom - 0.9, max(xo, xe), q["b"].top)
+        st = pya.DBox(min(xe, xe - sx * 2.1), y_cb - 2.65, max(xe, xe - sx * 2.1), y_cb - 0.55)
+        stack(xcb, st)
+        xa = -(x_arr + BAND) if sx < 0 else x_arr + BAND
+        xcb.box("TM1", "TM1", min(st.left, xa), st.bottom, max(st.right, xa), st.top)
+    grid(top, xcb, gnd, SIZE["XCX"]["w"], -x_arr - 2 * (SIZE["XCX"]["w"] + 11.2) - 0.8, y_arr, 2, 2)
+    out_r = grid(top, xcb, gnd, SIZE["XCX"]["w"], x_arr, y_arr, 2, 2)
+
+    # ---- C2: each CB collector strip grown up, one Metal2 line over both; a stack at x = 0 and
+    # TopMetal1 (2.1 um) up to the feed of C_O, whose ring sits just above the CB row; R_L right of
+    # C_O, over CB2's collector, its lower contact on a short Metal2 strap.
+    c2 = N["C2"]
+    y_c2 = y_cb + 1.5                              # 0.73 um clear of the CB emitter bars
+    for q in cb:
+        c2.box("M1", "M1", q["c"].left, q["c"].bottom, q["c"].right, y_c2 + 1.1)
+    c2.box("M2", "M2", cb[0]["c"].left, y_c2, cb[1]["c"].right, y_c2 + 1.1)
+    y_co = y_cb + 4.6                              # bottom of C_O's ring, 0.8 um over the CB row
+    co = mim(top, SIZE["XCO"]["w"], 0.0, y_co, "down", 0.5, 0.0)
+    gnd.region("M1", "M1", co["ring"])
+    c2.box("M3", "M4", -0.5, y_c2, 0.5, y_c2 + 1.1)
+    c2.box("M5", "M5", -1.05, y_c2, 1.05, y_c2 + 2.1)
+    c2.box("TM1", "TM1", -1.05, y_c2, 1.05, co["plus"].top)
+    N["OUT"].box("M5", "M5", co["minus"].left, co["minus"].bottom, co["minus"].right, co["minus"].top)
+    x_rl = snap(ring_max("XCO") / 2 + 0.8)         # right of the widest C_O
+    y_rl = y_cb + 5.0                              # R_L's body starts here, up
+    lo, hi = res(top, SIZE["XRL"]["w"], SIZE["XRL"]["l"], x_rl, y_rl)
+    c2.box("M1", "M1", lo.left, lo.bottom - 0.7, lo.right, lo.top)
+    c2.box("M2", "M2", lo.left, lo.bottom - 0.7, lo.right, lo.top)
+    c2.box("M2", "M2", lo.left, y_c2, lo.left + 3.0, lo.bottom - 0.7)
+
+    # ---- VCCA: the decoupling array (2 x 2 C_V) right over R_L, whose upper contact is stacked up
+    # into the array's lower TopMetal1 band; R_D above that array into the bulk array (2 x 2 C_D):
+    # its lower contact on VCCA, its upper one on VD, each led out left to its own stack.
+    vcca, vd = N["VCCA"], N["VD"]
+    x_cv = x_rl
+    y_cv = snap(y_rl + SIZE["XRL"]["l"] * GROW["XRL"] + 0.43 + 1.6)   # over the longest R_L
+    cv = grid(top, vcca, gnd, SIZE["XCV"]["w"], x_cv, y_cv, 2, 2)
+    st = pya.DBox(x_cv + 1.5, hi.top + 0.8 - 2.1, x_cv + 3.6, hi.top + 0.8)
+    vcca.box("M1", "M1", hi.left, hi.bottom, hi.right, hi.top + 0.8)
+    vcca.box("M2", "M2", hi.left, hi.bottom, hi.right, hi.top + 0.8)
+    vcca.box("M3", "M4", st.left, hi.bottom, st.right, hi.top + 0.8)
+    vcca.box("M5", "TM1", st.left, st.bottom, st.right, st.top)
+    vcca.box("TM1", "TM1", st.left, st.bottom, st.right, y_cv + BAND)
+    y_rd = cv.top + 1.7                            # R_D's body, 20 um across, 0.63 um up
+    x_rd = x_cv + 4.0
+    lo, hi = res(top, SIZE["XRD"]["w"], SIZE["XRD"]["l"], x_rd, y_rd)
+    vcca.box("M1", "M1", x_cv - 3.2, cv.top + 0.8, lo.right, lo.top)
+    stack(vcca, pya.DBox(x_cv - 3.3, cv.top - 1.3, x_cv - 1.2, cv.top + 0.8))
+    vcca.box("TM1", "TM1", x_cv - 3.3, cv.top - 1.3, x_cv + BAND, cv.top + 0.8)
+    y_cd = hi.top + 1.4
+    vd.box("M1", "M1", x_cv - 7.6, hi.bottom, hi.right, y_cd - 0.8)
+    stack(vd, pya.DBox(x_cv - 7.7, hi.bottom - 0.4, x_cv - 5.6, hi.bottom + 1.7))
+    vd.box("TM1", "TM1", x_cv - 7.7, hi.bottom - 0.4, x_cv - 5.6, y_cd + BAND)
+    vd.box("TM1", "TM1", x_cv - 7.7, y_cd, x_cv + BAND, y_cd + BAND)
+    grid(top, vd, gnd, SIZE["XCD"]["w"], x_cv, y_cd, 2, 2)
+
+    # ---- the CB base bias right of the right bypass array: R3 (XCB up to VCCA), the diode XQD
+    # (collector and base on XCB, emitter Y), R1 (Y up to VCCA) and R2 (Y down to GND).
+    y_ = N["Y"]
+    x3 = out_r.right + 1.4
+    lo3, hi3 = res(top, SIZE["XR3"]["w"], SIZE["XR3"]["l"], x3, 1.0)
+    stx = pya.DBox(x3, -1.6, x3 + 2.1, 0.5)
+    stack(xcb, stx)
+    xcb.box("M1", "M1", lo3.left, stx.bottom, lo3.right, lo3.top)
+    xcb.box("TM1", "TM1", out_r.right - BAND, stx.bottom, stx.right, stx.top)
+    xqd = x3 + 6.0
+    qd = place(top, "npn13G2", SIZE["XQD"], xqd, -2.0)
+    strips = sorted(qd["M1"], key=lambda s: s.center().y)         # base strip, collector strip
+    xj = xqd - 2.4
+    for s in strips:
+        xcb.box("M1", "M1", xj, s.bottom, s.right, s.top)
+    xcb.box("M1", "M1", xj, strips[0].bottom, xj + 0.8, strips[1].top)
+    xcb.box("M1", "M1", stx.left, stx.bottom, xj + 0.8, stx.bottom + 0.85)
+    e = qd["M2"][0]
+    ecy = snap(e.center().y)
+    x1 = xqd + 5.0
+    lo1, hi1 = res(top, SIZE["XR1"]["w"], SIZE["XR1"]["l"], x1, ecy + 1.03)
+    lo2, hi2 = res(top, SIZE["XR2"]["w"], SIZE["XR2"]["l"], x1, ecy - 0.9 - 0.43 - SIZE["XR2"]["l"])
+    y_.box("M2", "M2", e.left, ecy - 0.5, x1 + 1.0, ecy + 0.5)
+    y_.box("M1", "M1", lo1.left, hi2.bottom, lo1.right, lo1.top)
+    gnd.box("M1", "M1", lo2.left, lo2.bottom - 1.5, lo2.right, lo2.top)
+    for hi_ in (hi1, hi3):   # R1's and R3's upper contacts: a stack each, TopMetal1 left to the C_V array
+        st = pya.DBox(hi_.center().x - 1.05, hi_.bottom, hi_.center().x + 1.05, hi_.bottom + 2.1)
+        vcca.box("M1", "M1", hi_.left, hi_.bottom, hi_.right, st.top)
+        stack(vcca, st)
+        vcca.box("TM1", "TM1", cv.right - BAND, st.bottom, st.right, st.top)
+
+    # ---- the ground plane, then every net's wiring and the ports; the four emitter nets are
+    # also named by a label (text only, no pin): the four slices are alike, and the labels tell
+    # the extraction which is EI1 .. EI4, the names the benches probe.
+    ground_plane(top, gnd, [n for name, n in N.items() if name != "GND"])
+    for n in N.values():
+        n.draw()
+    inn.port("TM1", 0.0, y_in + 1.05, 1.6)
+    m = co["minus"]
+    N["OUT"].port("M5", snap(m.center().x), snap(m.center().y), 1.6)
+    N["VB2"].port("M2", rbs[0][0].right - 0.5, ym, 0.8)
+    vcca.port("TM1", cv.left + 1.0, snap((cv.bottom + cv.top) / 2), 1.6)
+    gnd.port("M1", out_r.left + 1.0, out_r.bottom + 1.0, 1.6)
+    for k, x in enumerate(xs):
+        top.shapes(ly.layer(METALS["M2"], TEXT)).insert(pya.DText(f"EI{k + 1}", x, y_ret + 2.0))
+    return top
+
+
+CELLS = {"esd_half": esd_half, "stage2": stage2}
 
 
 def main(names):
