@@ -251,3 +251,59 @@ were decks outside the repository at tt through `signoff sim`; benches are named
    went to 12 emitters and stage two to 16 for stage two's output swing, and K became 145.35
    from the measured 0.535 mA of standby current (Logic and loop, item 5). The R_E x Nx and
    R_B x emitters rules held, so the replica ratio needed no change.
+
+## Stage-two layout
+
+Failures met while drawing `stage2` (layout/core.py, `signoff run signoff/stage2.toml`), each
+with its cause and fix. Wiring figures are the sums of the `Cw` capacitors of a net (to GND and to
+every other net) in build/extracted/stage2.spice from `signoff extract signoff/stage2.toml`.
+
+1. **More than 13 000 off-grid markers (drc).** Cause: the rppd units' lengths 1.284 and
+   15.478 um are not on the kit's 5 nm grid, and origins computed from a snapped MIM side (6.716
+   drawn as 6.715 um, centred at half its outline) fell between grid points. Fix: every origin snapped
+   to 5 nm; the rppd lengths drawn on the grid (1.285, 15.48 um: LVS compares within 1 %,
+   0.08 % off); the schematic keeps its values.
+2. **Sal.b (drc).** Cause: the four RB_U units (w = 0.5 um) laid across at a 1.3 um pitch left
+   0.40 um between their SalBlock, under the 0.42 um rule. Fix: 1.4 um pitch.
+3. **Slt.c.M1, then M1.b (drc).** Cause: the Metal1 ground plane is wider than 30 um, which needs
+   slits; the first cure, 2 x 2 um holes on a 16 um grid clipped by the keep-outs of the devices,
+   left 0.04 um slivers of hole beside the MIM rings (notches). Fix: only whole holes, at least
+   1 um from every device and inside the plane.
+4. **Two CB base nets (lvs: 11 cap_rfcmim against 10, 7 npn13G2 against 6).** Cause: each CB
+   base was led out at its outer end only, to the bypass array on its side, and nothing joined
+   the two halves. Fix: one Metal1 strip under both CB base strips.
+5. **R_L's lower contact unconnected (lvs).** Cause: `Net.draw` puts vias on a fixed 0.48 um grid
+   inside the overlap less 0.06 um; the 0.7 um Metal1/Metal2 overlap left a 0.58 um window with
+   no grid point that fits a 0.19 um via. Fix: every overlap that needs Via1..Via4 is at least
+   1.0 um each way, every TopVia1 overlap 2.1 um.
+6. **The emitter nets extracted as `emitter`, `emitter_`, ... (signoff extract).** Cause: the
+   four CE slices are drawn alike, so the match cannot tell EI1 from EI4 and keeps Magic's names
+   (the CE devices also lost XQ1..XQ4); the vce bench probes `xdut.ei1` .. `ei4`. Fix: a text
+   label EI1..EI4 (no pin) on each emitter strap; the extraction then names ei1..ei4 and
+   XQ1..XQ4.
+7. **The extracted stage loses 2.5 dB at 24 GHz and 3.4 dB at 60 GHz (sparam, tt): gain_60
+   misses its row (open).** Attempt 1 (first drawing): wiring IN 5.3, NEQ 14.6, B2 23.7, MID 22.9,
+   C2 21.0, OUT 9.5 fF against the schematic's 2 / 1 / 3 / 3 / 3 / 0 fF estimates; sparam tt
+   gain24 / gain60 13.60 / 7.22 dB against 16.28 / 10.81 dB on the schematic (no wire loads).
+   Cause, found with the schematic and one lumped capacitor per net (sparam, tt, scratch copies):
+   B2 at 23.7 fF costs 1.66 / 1.69 dB (24 / 60 GHz), NEQ at 14.6 fF 1.05 / 0.93 dB, C2 at 21 fF
+   0.34 / 1.04 dB, OUT at 9.5 fF 0.13 / 0.46 dB, IN at 5.3 fF 0.29 / 0.39 dB, MID at 22.9 fF
+   0.02 / 0.10 dB; the EI nets add 0.40 / 0.44 dB (more C_E). Bare cap_rfcmim units extracted by
+   the same Magic run: C_C's plates carry 10.6 fF (bottom) and 6.0 fF (top), C_EQ's 2.5 / 2.1 fF,
+   C_O's 9.4 / 5.5 fF, C_E's top 2.0 fF, each C_X top 2.8 fF. So NEQ (13.1 of 14.6 fF) and OUT
+   (9.4 of 9.5 fF) are the MIM plates alone, and the kit's cap_rfcmim model already holds the
+   bottom plate's oxide and substrate path (Cox 9.4 fF, Csub 64 fF for C_C): the extraction
+   counts that plate twice. Attempt 2 (kept): B2 as an H on Metal5 with a small stack at each
+   base end in place of Metal1 links across the gaps, C_O lowered onto the CB row with a
+   2.1 um riser, R_L right of C_O under the C_V array, Metal2-Metal4 stack pads 1 um: IN 4.9,
+   NEQ 14.6, B2 21.6, MID 23.0, C2 19.9, OUT 9.5 fF; sparam tt 13.74 / 7.44 dB, noise tt NF
+   2.91 / 6.14 dB (schematic 2.69 / 5.52 dB). Tried and not kept: the ground plane 3 um clear of
+   every RF net (in place of 0.8 / 1 um): B2 -0.5 fF, the others under 0.2 fF. Outcome: open;
+   what is left of B2 and C2 is the Metal5 H and its 35 um channel past the C_E slices, the CB
+   collector straps that carry the 8 mA, the device strips and the MIM plates. The re-tune of
+   the RF values (under way) has to be made on the extracted stage; whether the MIM plates
+   should be counted twice is the extraction's question (signoff's `extracted = "path"`).
+
+Trap met on the way, not a design failure: two KLayout runs of layout/core.py at once clash in
+the kit's PCell library start-up (`FileNotFoundError: /tmp/bondpad_code_pre.py`): draw one at a
+time.
