@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 T_CLK = 100e-9          # the bench's 10 MHz clock
-RREF_RREP = 20.0        # bias_dac: Rref / Rrep by its unit count (2.6 kohm / 130 ohm)
+RREF_RREP = 30.0        # bias_dac: Rref / Rrep by its unit count (2.6 kohm / 86.7 ohm)
 BAND = 0.05             # the lock band, +-5 %
 FAIL = 99.0
 SUFFIX = {'t': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9,

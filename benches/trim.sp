@@ -16,9 +16,9 @@ xa b rfout vb1 vb2 vcca 0 lna
 op
 let vl = v(vddl)
 let rref = (v(vddl) - v(iref)) / 100u
-let irep = (v(vddl) - v(vrep)) * 20 / rref
+let irep = (v(vddl) - v(vrep)) * 30 / rref
 let irep_ma = irep * 1e3
-let irep_err_pct = (irep / 2m - 1) * 100
+let irep_err_pct = (irep / 3m - 1) * 100
 let p_vccb_mw = -i(vsb) * v(vccb_src) * 1e3
 let p_vddl_mw = -i(vsl) * v(vddl_src) * 1e3
 let p_vcca_mw = -i(vsa) * v(vcca_src) * 1e3

@@ -1,9 +1,10 @@
 * bias_dac: resistor-defined unit current, 6-bit binary current-steering DAC with a DONE
 * half-unit, hv PMOS mirror into a degenerated diode-connected master npn13G2 that sets the
 * bias line (VB1, VB2), the npn13G2 replica (4 x Nx=1) with Rrep, and Rref.
-*   I_DAC = (code + DONE/2) * I_unit,  I_unit = I_R0 / 2  (~13 uA at tt)
+*   I_DAC = (code + DONE/2) * I_unit,  I_unit = I_R0 / 2  (~18 uA at tt)
 *   master: one Nx=1 emitter at J0; replica: 4 emitters -> I_rep = 4 * I_master (same R_E*Nx,
-*   same R_B*emitters); balance when I_rep * Rrep = IREF * Rref (Rref/Rrep = 20 -> 2 mA).
+*   same R_B*emitters); balance when I_rep * Rrep = IREF * Rref (Rref/Rrep = 30 -> 3 mA at
+*   J0 = 0.75 mA per emitter).
 * Voltage rules: every lv terminal sits at or below VDDL (lv switches hang below one hv
 * cascode whose gate is VDDL; dump switches return to VDDL); npn13G2 V_CE: master ~0.9 V
 * (diode-connected through its own base feed), replica VREP - V_E <= VDDL.
@@ -12,8 +13,9 @@
 
 * ---- reference unit current: I_R0 = (VCCB - V_GS) / R0 into an lv diode (V_GS ~0.36 V), so
 * ~2.14 V lies across R0: supply share of the spread +-6 %, V_GS share ~+-2 %; resistor
-* defined, no start-up needed. R0 = 84 kohm rppd (w=1u) -> ~25 uA = 2 units.
-XR0 R0T VBN GND rppd w=1u l=326u
+* defined, no start-up needed. R0 = 56 kohm rppd (w=1u) -> ~37 uA = 2 units (J0 = 0.75 mA at
+* code ~44, tt: trim bench).
+XR0 R0T VBN GND rppd w=1u l=217u
 * VDDL-present switch: XMS (hv pmos, 4u/0.5u, ~1 kohm on, 25 mV of 2.14 V) feeds R0 only while
 * VDDL is up: XMZ (gate VDDL) pulls Z low; with VDDL down the rhigh pull-up (580 kohm, 4 uA when
 * VDDL is up) holds Z at VCCB at every point of the VCCB ramp, XMS is off and VBN stays at 0, so
@@ -138,44 +140,43 @@ XIP6 DONEB DONE VDDL VDDL sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=
 XIN6 DONEB DONE GND GND sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u
 
 * ---- one shared hv cascode: gate at VDDL, so X <= VDDL - V_GS and the lv switches never see
-* the mirror node (~1.2-1.5 V); 300u/0.45u keeps X >= 0.3 V at full scale (0.8 mA) at slow_cold.
+* the mirror node (~1.2-1.5 V); 300u/0.45u keeps the units saturated up to full scale (1.2 mA):
+* dac_curve's largest step error 0.06 LSB at slow_cold, 0.04 at fast_hot.
 XMC PD VDDL X GND sg13_hv_nmos w=300u l=0.45u ng=15 as=60p ad=60p ps=326u pd=326u
 * ---- dump: a diode-connected hv nmos of the cascode's size from VDDL, so XD ~ X and a unit's
 * drain moves little when its bit steers (less kick into VBN, faster settling).
 XMCD VDDL VDDL XD GND sg13_hv_nmos w=300u l=0.45u ng=15 as=60p ad=60p ps=326u pd=326u
-* ---- hv PMOS 1:1 mirror from VCCB into the bias line: 200u/1u, V_SG ~1.06 V at 0.53 mA so the
+* ---- hv PMOS 1:1 mirror from VCCB into the bias line: 200u/1u, V_SG ~1.15 V at 0.8 mA so the
 * diode node stays >= 1.2 V at slow_cold (cascode in saturation); output V_SD ~1.4 V.
 XMPD PD PD VCCB VCCB sg13_hv_pmos w=200u l=1u ng=9 as=41.33p ad=41.33p ps=225.9u pd=225.9u
 XMPO BL PD VCCB VCCB sg13_hv_pmos w=200u l=1u ng=9 as=41.33p ad=41.33p ps=225.9u pd=225.9u
 
 * ---- unit resistors (DR-13): every emitter resistor of the master, the replica and the stages is
-* the 400 ohm rppd unit RE_U (w=1u l=1.284u, one per emitter), every base feed the 8 kohm unit RB_U
-* (w=0.5u l=15.478u; 4 in series = 32 kohm per emitter here, 3 and 4 in parallel in the stages),
+* the 267 ohm rppd unit RE_U (w=1u l=0.765u, one per emitter), every base feed the 8 kohm unit RB_U
+* (w=0.5u l=15.48u; 4 in series = 32 kohm per emitter here, 2 and 3 in parallel in the stages),
 * every bias-line tap the 80 ohm unit TAP_U (w=4u l=0.964u): one w and l a family, so the units'
 * contact resistance (35 ohm um an end, its own temperature coefficient) cancels in the ratios.
-* ---- master: one npn13G2 Nx=1 at J0 = 0.5 mA, diode-connected through its own 32 kohm base
-* feed (R_B x emitters = 32 kohm), R_E = 400 ohm (0.2 V): V_BL ~1.1 V, V_CE = V_BE + I_B R_B ~0.9 V.
+* ---- master: one npn13G2 Nx=1 at J0 = 0.75 mA, diode-connected through its own 32 kohm base
+* feed (R_B x emitters = 32 kohm), R_E = 267 ohm (0.2 V): V_BL ~1.1 V, V_CE = V_BE + I_B R_B ~0.9 V.
 XQM BL BM EM GND npn13G2 Nx=1
-XRBM1 BL BM1 GND rppd w=0.5u l=15.478u           ; RB_U, 4 in series: 32 kohm
-XRBM2 BM1 BM2 GND rppd w=0.5u l=15.478u
-XRBM3 BM2 BM3 GND rppd w=0.5u l=15.478u
-XRBM4 BM3 BM GND rppd w=0.5u l=15.478u
-XREM EM GND GND rppd w=1u l=1.284u              ; RE_U 400 ohm
+XRBM1 BL BM1 GND rppd w=0.5u l=15.48u           ; RB_U, 4 in series: 32 kohm
+XRBM2 BM1 BM2 GND rppd w=0.5u l=15.48u
+XRBM3 BM2 BM3 GND rppd w=0.5u l=15.48u
+XRBM4 BM3 BM GND rppd w=0.5u l=15.48u
+XREM EM GND GND rppd w=1u l=0.765u              ; RE_U 267 ohm
 * bias line decoupling, 2.5 pF MIM (40.8 um square, 2.6 ohm at 24 GHz; 3 x 2.5 pF keeps the
 * replica's settling <= 33 ns at the slow corners, 3 x 4 pF took 44.5 ns). Each tap leaves the
 * line through its own rppd with equal R x emitters (320 ohm emitter) and, for VB1/VB2, its own
 * 2.5 pF MIM: the stages' feeds are isolated at RF and every tap drops the same (< 0.5 mV).
 XCBL BL GND cap_cmim w=40.8u l=40.8u
-* VB1 tap, stage one (12 emitters, the RF owner's count): 26.7 ohm
-XRV1A BL VB1 GND rppd w=4u l=0.964u            ; 3 x TAP_U in parallel: 26.7 ohm
+* VB1 tap, stage one (8 emitters): 40 ohm
+XRV1A BL VB1 GND rppd w=4u l=0.964u            ; 2 x TAP_U in parallel: 40 ohm
 XRV1B BL VB1 GND rppd w=4u l=0.964u
-XRV1C BL VB1 GND rppd w=4u l=0.964u
 XCV1 VB1 GND cap_cmim w=40.8u l=40.8u
-* VB2 tap, stage two (16 emitters): 20 ohm
-XRV2A BL VB2 GND rppd w=4u l=0.964u            ; 4 x TAP_U in parallel: 20 ohm
+* VB2 tap, stage two (12 emitters): 26.7 ohm
+XRV2A BL VB2 GND rppd w=4u l=0.964u            ; 3 x TAP_U in parallel: 26.7 ohm
 XRV2B BL VB2 GND rppd w=4u l=0.964u
 XRV2C BL VB2 GND rppd w=4u l=0.964u
-XRV2D BL VB2 GND rppd w=4u l=0.964u
 XCV2 VB2 GND cap_cmim w=40.8u l=40.8u
 * replica tap (4 emitters): 80 ohm
 XRVR BL BLR GND rppd w=4u l=0.964u             ; 1 x TAP_U: 80 ohm
@@ -183,34 +184,34 @@ XRVR BL BLR GND rppd w=4u l=0.964u             ; 1 x TAP_U: 80 ohm
 * ---- replica: 4 separate npn13G2 Nx=1 (DR-1), each R_E = RE_U and a 4 x RB_U feed from the
 * replica tap BLR, the same density rule as the core; collectors on VREP.
 XQR0 VREP BR0 ER0 GND npn13G2 Nx=1
-XRBR0A BLR BR0A GND rppd w=0.5u l=15.478u       ; RB_U, 4 in series: 32 kohm
-XRBR0B BR0A BR0B GND rppd w=0.5u l=15.478u
-XRBR0C BR0B BR0C GND rppd w=0.5u l=15.478u
-XRBR0D BR0C BR0 GND rppd w=0.5u l=15.478u
-XRER0 ER0 GND GND rppd w=1u l=1.284u            ; RE_U 400 ohm
+XRBR0A BLR BR0A GND rppd w=0.5u l=15.48u       ; RB_U, 4 in series: 32 kohm
+XRBR0B BR0A BR0B GND rppd w=0.5u l=15.48u
+XRBR0C BR0B BR0C GND rppd w=0.5u l=15.48u
+XRBR0D BR0C BR0 GND rppd w=0.5u l=15.48u
+XRER0 ER0 GND GND rppd w=1u l=0.765u            ; RE_U 267 ohm
 XQR1 VREP BR1 ER1 GND npn13G2 Nx=1
-XRBR1A BLR BR1A GND rppd w=0.5u l=15.478u       ; RB_U, 4 in series: 32 kohm
-XRBR1B BR1A BR1B GND rppd w=0.5u l=15.478u
-XRBR1C BR1B BR1C GND rppd w=0.5u l=15.478u
-XRBR1D BR1C BR1 GND rppd w=0.5u l=15.478u
-XRER1 ER1 GND GND rppd w=1u l=1.284u            ; RE_U 400 ohm
+XRBR1A BLR BR1A GND rppd w=0.5u l=15.48u       ; RB_U, 4 in series: 32 kohm
+XRBR1B BR1A BR1B GND rppd w=0.5u l=15.48u
+XRBR1C BR1B BR1C GND rppd w=0.5u l=15.48u
+XRBR1D BR1C BR1 GND rppd w=0.5u l=15.48u
+XRER1 ER1 GND GND rppd w=1u l=0.765u            ; RE_U 267 ohm
 XQR2 VREP BR2 ER2 GND npn13G2 Nx=1
-XRBR2A BLR BR2A GND rppd w=0.5u l=15.478u       ; RB_U, 4 in series: 32 kohm
-XRBR2B BR2A BR2B GND rppd w=0.5u l=15.478u
-XRBR2C BR2B BR2C GND rppd w=0.5u l=15.478u
-XRBR2D BR2C BR2 GND rppd w=0.5u l=15.478u
-XRER2 ER2 GND GND rppd w=1u l=1.284u            ; RE_U 400 ohm
+XRBR2A BLR BR2A GND rppd w=0.5u l=15.48u       ; RB_U, 4 in series: 32 kohm
+XRBR2B BR2A BR2B GND rppd w=0.5u l=15.48u
+XRBR2C BR2B BR2C GND rppd w=0.5u l=15.48u
+XRBR2D BR2C BR2 GND rppd w=0.5u l=15.48u
+XRER2 ER2 GND GND rppd w=1u l=0.765u            ; RE_U 267 ohm
 XQR3 VREP BR3 ER3 GND npn13G2 Nx=1
-XRBR3A BLR BR3A GND rppd w=0.5u l=15.478u       ; RB_U, 4 in series: 32 kohm
-XRBR3B BR3A BR3B GND rppd w=0.5u l=15.478u
-XRBR3C BR3B BR3C GND rppd w=0.5u l=15.478u
-XRBR3D BR3C BR3 GND rppd w=0.5u l=15.478u
-XRER3 ER3 GND GND rppd w=1u l=1.284u            ; RE_U 400 ohm
+XRBR3A BLR BR3A GND rppd w=0.5u l=15.48u       ; RB_U, 4 in series: 32 kohm
+XRBR3B BR3A BR3B GND rppd w=0.5u l=15.48u
+XRBR3C BR3B BR3C GND rppd w=0.5u l=15.48u
+XRBR3D BR3C BR3 GND rppd w=0.5u l=15.48u
+XRER3 ER3 GND GND rppd w=1u l=0.765u            ; RE_U 267 ohm
 
-* ---- Rrep and Rref: twelve identical rppd units of 1.3 kohm (w=2u), common centroid in one row:
-*   dummy | P1 P2 P3 P4 P5 | F1 F2 | P6 P7 P8 P9 P10 | dummy
-* Rrep = P1..P10 in parallel (130 ohm, 0.2 mA per unit), Rref = F1 + F2 in series (2.6 kohm);
-* Rref/Rrep = 20 from the unit ratio alone, so sheet and contact spreads cancel.
+* ---- Rrep and Rref: seventeen identical rppd units of 1.3 kohm (w=2u), common centroid in one row:
+*   dummy | P1 .. P7 | F1 | P8 | F2 | P9 .. P15 | dummy
+* Rrep = P1..P15 in parallel (86.7 ohm, 0.2 mA per unit), Rref = F1 + F2 in series (2.6 kohm);
+* Rref/Rrep = 30 from the unit ratio alone, so sheet and contact spreads cancel.
 XRP1 VDDL VREP GND rppd w=2u l=9.789u
 XRP2 VDDL VREP GND rppd w=2u l=9.789u
 XRP3 VDDL VREP GND rppd w=2u l=9.789u
@@ -221,6 +222,11 @@ XRP7 VDDL VREP GND rppd w=2u l=9.789u
 XRP8 VDDL VREP GND rppd w=2u l=9.789u
 XRP9 VDDL VREP GND rppd w=2u l=9.789u
 XRP10 VDDL VREP GND rppd w=2u l=9.789u
+XRP11 VDDL VREP GND rppd w=2u l=9.789u
+XRP12 VDDL VREP GND rppd w=2u l=9.789u
+XRP13 VDDL VREP GND rppd w=2u l=9.789u
+XRP14 VDDL VREP GND rppd w=2u l=9.789u
+XRP15 VDDL VREP GND rppd w=2u l=9.789u
 XRF1 VDDL RFM GND rppd w=2u l=9.789u
 XRF2 RFM IREF GND rppd w=2u l=9.789u
 
@@ -255,6 +261,6 @@ CWVBN VBN GND 60f                               ; VBN: ~600 um, the gate line of
 CWPD PD GND 10f                                 ; PD: ~100 um, the mirror's gate line
 CWBL BL GND 10f                                 ; BL: ~100 um, the bias line to the master and the taps
 CWBLR BLR GND 5f                                ; BLR: ~50 um, the replica tap to four feeds
-CWREP VREP GND 10f                              ; VREP: ~100 um, four collectors, ten Rrep units, the comparator
+CWREP VREP GND 10f                              ; VREP: ~100 um, four collectors, fifteen Rrep units, the comparator
 CWREF IREF GND 10f                              ; IREF: ~100 um, Rref to the pin and the comparator
 .ends bias_dac

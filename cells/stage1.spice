@@ -1,37 +1,36 @@
-* stage1: inductively degenerated npn13G2 cascode, first LNA stage (6 mA at J0 = 0.5 mA/emitter).
+* stage1: inductively degenerated npn13G2 cascode, first LNA stage (6 mA at J0 = 0.75 mA/emitter).
 * B: CE bases (the ladder's output, protected by esd_half). E: common emitter node; the
 * external Le (ind_q12, in lna) goes from E to GND. OUT: collector of the cascode, rppd load.
-* VB1: bias line (~1.07 V at tt) from bias_dac.
+* LD: the load's top; lna's shunt-peaking inductor runs from VCCA to LD (outside the drawn core),
+* so at 60 GHz the load branch rises above its resistance and less of the stage's current is lost
+* in it. VB1: bias line (~1.1 V at tt) from bias_dac.
+* J0 = 0.75 mA per emitter (f_T ~255 GHz at slow_hot, ~230 at 0.5 mA/emitter), eight emitters.
 * Unit resistors (DR-13): every emitter resistor of the core, the master and the replica is the
-* 400 ohm rppd unit RE_U (w = 1 um, l = 1.284 um; one per emitter, in parallel copies), every base
-* feed the 8 kohm unit RB_U (w = 0.5 um, l = 15.478 um; R_B x emitters = 32 kohm), so the units'
+* 267 ohm rppd unit RE_U (w = 1 um, l = 0.765 um; one per emitter, in parallel copies), every base
+* feed the 8 kohm unit RB_U (w = 0.5 um, l = 15.48 um; R_B x emitters = 32 kohm), so the units'
 * contact resistance and its temperature coefficient cancel in the core : replica ratio.
-.subckt stage1 B E OUT VB1 VCCA GND
-* --- base feed: 3 x RB_U in parallel = 2.667 kohm for 12 emitters (R_B x emitters = 32 kohm, DR-5),
+.subckt stage1 B E OUT LD VB1 VCCA GND
+* --- base feed: 2 x RB_U in parallel = 4 kohm for 8 emitters (R_B x emitters = 32 kohm, DR-5),
 *     >= 2 kohm so its noise costs <= 0.15 dB (DR-6)
-XRB1 VB1 B GND rppd w=0.5e-6 l=15.478e-6       ; RB_U 8 kohm
-XRB2 VB1 B GND rppd w=0.5e-6 l=15.478e-6       ; RB_U
-XRB3 VB1 B GND rppd w=0.5e-6 l=15.478e-6       ; RB_U
-* --- common-emitter core: 4 separate instances (independent mismatch, DR-1), Nx = 3 each,
-*     1.5 mA each = 0.5 mA per emitter. 12 emitters: stage two takes 16 for its output P1dB (DR-9)
-XQ1 MID B EI1 GND npn13G2 Nx=3
-XQ2 MID B EI2 GND npn13G2 Nx=3
-XQ3 MID B EI3 GND npn13G2 Nx=3
-XQ4 MID B EI4 GND npn13G2 Nx=3
-* R_E = 3 x RE_U in parallel = 133 ohm per instance: 0.2 V at 1.5 mA (R_E x Nx = 400 ohm, as the replica)
-XRE1A EI1 E GND rppd w=1e-6 l=1.284e-6         ; RE_U 400 ohm
-XRE1B EI1 E GND rppd w=1e-6 l=1.284e-6
-XRE1C EI1 E GND rppd w=1e-6 l=1.284e-6
-XRE2A EI2 E GND rppd w=1e-6 l=1.284e-6
-XRE2B EI2 E GND rppd w=1e-6 l=1.284e-6
-XRE2C EI2 E GND rppd w=1e-6 l=1.284e-6
-XRE3A EI3 E GND rppd w=1e-6 l=1.284e-6
-XRE3B EI3 E GND rppd w=1e-6 l=1.284e-6
-XRE3C EI3 E GND rppd w=1e-6 l=1.284e-6
-XRE4A EI4 E GND rppd w=1e-6 l=1.284e-6
-XRE4B EI4 E GND rppd w=1e-6 l=1.284e-6
-XRE4C EI4 E GND rppd w=1e-6 l=1.284e-6
-* C_E: RF MIM across each R_E (bottom plate at E): the degeneration at RF is Le, not R_E
+XRB1 VB1 B GND rppd w=0.5e-6 l=15.48e-6        ; RB_U 8 kohm
+XRB2 VB1 B GND rppd w=0.5e-6 l=15.48e-6        ; RB_U
+* --- common-emitter core: 4 separate instances (independent mismatch, DR-1), Nx = 2 each,
+*     1.5 mA each = 0.75 mA per emitter. 8 emitters; stage two takes 12 for its output P1dB (DR-9)
+XQ1 MID B EI1 GND npn13G2 Nx=2
+XQ2 MID B EI2 GND npn13G2 Nx=2
+XQ3 MID B EI3 GND npn13G2 Nx=2
+XQ4 MID B EI4 GND npn13G2 Nx=2
+* R_E = 2 x RE_U in parallel = 133 ohm per instance: 0.2 V at 1.5 mA (R_E x Nx = 267 ohm, as the replica)
+XRE1A EI1 E GND rppd w=1e-6 l=0.765e-6        ; RE_U 267 ohm
+XRE1B EI1 E GND rppd w=1e-6 l=0.765e-6
+XRE2A EI2 E GND rppd w=1e-6 l=0.765e-6
+XRE2B EI2 E GND rppd w=1e-6 l=0.765e-6
+XRE3A EI3 E GND rppd w=1e-6 l=0.765e-6
+XRE3B EI3 E GND rppd w=1e-6 l=0.765e-6
+XRE4A EI4 E GND rppd w=1e-6 l=0.765e-6
+XRE4B EI4 E GND rppd w=1e-6 l=0.765e-6
+* C_E: RF MIM across each R_E (bottom plate at E): at 60 GHz the degeneration is Le, not R_E;
+*     small plates (DR-11: each plate's substrate part and inductance load E), a partial bypass at 24 GHz
 XCE1 EI1 E GND cap_rfcmim w=1.168e-05 l=1.168e-05      ; 0.6 pF
 XCE2 EI2 E GND cap_rfcmim w=1.168e-05 l=1.168e-05
 XCE3 EI3 E GND cap_rfcmim w=1.168e-05 l=1.168e-05
@@ -61,8 +60,8 @@ XCX7 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 XCX8 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 * --- permanent bleeder on the mid-node: ~0.11 mA whenever VCCA is up (DR-3)
 XRBL MID GND GND rppd w=1e-6 l=38.89e-6        ; 10 kohm
-* --- load: 126 ohm, 0.76 V drop at 6 mA (tuned with the equaliser for the gain tilt)
-XRL VCCA OUT GND rppd w=8e-6 l=3.8e-06        ; 126 ohm
+* --- load: ~130 ohm to LD, ~0.78 V drop at 6 mA (tuned with the equaliser and the peaking inductor)
+XRL LD OUT GND rppd w=8e-6 l=3.8e-06        ; 126 ohm
 * --- VCCA decoupling beside the load (DR-14): four 20 um RF MIM units hold the load's top at RF
 *     ground (~0.2 - j2 ohm at 24 GHz, ~0.2 + j0.6 ohm at 60 GHz with stage two's four); a damped bulk
 *     branch, 4 x 2.4 pF in series with 11.7 ohm, takes the Q out of the pin's 0.5 nH against the
@@ -77,10 +76,11 @@ XCD1 VD GND GND cap_rfcmim w=40e-6 l=40e-6     ; 2.4 pF bulk
 XCD2 VD GND GND cap_rfcmim w=40e-6 l=40e-6
 XCD3 VD GND GND cap_rfcmim w=40e-6 l=40e-6
 XCD4 VD GND GND cap_rfcmim w=40e-6 l=40e-6
-* --- estimated wire loads until the layout exists (Metal2-3 lines ~0.1 fF/um over substrate)
-CWB B GND 3f                                   ; B: ~30 um, the four bases and the feed to the port
-CWE E GND 3f                                   ; E: ~30 um, four emitter branches to the Le port
-CWM MID GND 3f                                 ; MID: ~30 um, four CE collectors to the two CB emitters
-CWO OUT GND 3f                                 ; OUT: ~30 um, CB collectors and the load to the port
-CWX XCB GND 2f                                 ; XCB: ~20 um, CB bases, diode and MIM units
+* --- estimated wire loads until the layout exists, set by stage two's extraction (its B2 21.6 fF,
+*     MID 23.0 fF, C2 19.9 fF: device strips, Metal5 feeds over the Metal1 ground plane)
+CWB B GND 15f                                  ; B: four bases, the feed and the port
+CWE E GND 10f                                  ; E: four emitter branches (C_E plates' feeds) to the Le port
+CWM MID GND 20f                                ; MID: four CE collectors to the two CB emitters
+CWO OUT GND 15f                                ; OUT: CB collectors, the load and the port
+CWX XCB GND 20f                                ; XCB: CB bases, diode and MIM units
 .ends stage1

@@ -1,11 +1,12 @@
 * stage2: interstage RC equaliser + degenerated npn13G2 cascode driving the 50 ohm port RFOUT.
 * IN: stage one's collector (DC ~1.70 V), through lna's Lp. OUT: RFOUT, MIM-coupled. VB2: bias line.
-* 8 mA at J0 = 0.5 mA/emitter (16 emitters): the larger stage, for the output P1dB (DR-9).
-* Unit resistors as in stage1 (DR-13): R_E from the 400 ohm unit RE_U, the feed from the 8 kohm RB_U.
+* LD: the load's top; lna's shunt-peaking inductor runs from VCCA to LD (outside the drawn core).
+* 9 mA at J0 = 0.75 mA/emitter (12 emitters): the larger stage, for the output P1dB (DR-9).
+* Unit resistors as in stage1 (DR-13): R_E from the 267 ohm unit RE_U, the feed from the 8 kohm RB_U.
 * Drawn by layout/core.py (build/gds/stage2.gds): the extracted layout carries the wiring
 * capacitance now, so this schematic holds the devices only (LVS refuses ideal elements). The
 * drawing puts RE_U at l = 1.285 um and RB_U at 15.48 um (the kit's 5 nm grid; LVS: within 1 %).
-.subckt stage2 IN OUT VB2 VCCA GND
+.subckt stage2 IN OUT LD VB2 VCCA GND
 * --- interstage equaliser (DR-8): series R_EQ || C_EQ, then the MIM coupling C_C into the base.
 *     Driven through lna's interstage inductor Lp: C_EQ in series with the base capacitance
 *     resonates with Lp above 24 GHz, R_EQ damps it and passes the low frequencies, so the
@@ -13,34 +14,29 @@
 XREQ IN NEQ GND rppd w=2e-6 l=2.044e-05        ; R_EQ 2.3 kohm
 XCEQ IN NEQ GND cap_rfcmim w=6.716e-06 l=6.716e-06   ; C_EQ ~46 fF
 XCC B2 NEQ GND cap_rfcmim w=2.525e-05 l=2.525e-05      ; C_C 0.6 pF coupling (DC block, 1.7 V -> 1.05 V)
-* --- base feed: 4 x RB_U in parallel = 2.0 kohm for 16 emitters (R_B x emitters = 32 kohm)
-XRB1 VB2 B2 GND rppd w=0.5e-6 l=15.478e-6      ; RB_U 8 kohm
-XRB2 VB2 B2 GND rppd w=0.5e-6 l=15.478e-6
-XRB3 VB2 B2 GND rppd w=0.5e-6 l=15.478e-6
-XRB4 VB2 B2 GND rppd w=0.5e-6 l=15.478e-6
-* --- common-emitter core: 4 separate instances, Nx = 4 each, 2 mA each (0.5 mA/emitter)
-XQ1 MID B2 EI1 GND npn13G2 Nx=4
-XQ2 MID B2 EI2 GND npn13G2 Nx=4
-XQ3 MID B2 EI3 GND npn13G2 Nx=4
-XQ4 MID B2 EI4 GND npn13G2 Nx=4
-* R_E = 4 x RE_U in parallel = 100 ohm per instance (0.2 V at 2 mA), bypassed by C_E from ~23 GHz
+* --- base feed: 3 x RB_U in parallel = 2.667 kohm for 12 emitters (R_B x emitters = 32 kohm)
+XRB1 VB2 B2 GND rppd w=0.5e-6 l=15.48e-6      ; RB_U 8 kohm
+XRB2 VB2 B2 GND rppd w=0.5e-6 l=15.48e-6
+XRB3 VB2 B2 GND rppd w=0.5e-6 l=15.48e-6
+* --- common-emitter core: 4 separate instances, Nx = 3 each, 2.25 mA each (0.75 mA/emitter)
+XQ1 MID B2 EI1 GND npn13G2 Nx=3
+XQ2 MID B2 EI2 GND npn13G2 Nx=3
+XQ3 MID B2 EI3 GND npn13G2 Nx=3
+XQ4 MID B2 EI4 GND npn13G2 Nx=3
+* R_E = 3 x RE_U in parallel = 89 ohm per instance (0.2 V at 2.25 mA), bypassed by C_E from ~25 GHz
 * up (R_E C_E corner): the rest of the tilt correction, deeper degeneration at 24 than at 60 GHz
-XRE1A EI1 GND GND rppd w=1e-6 l=1.284e-6       ; RE_U 400 ohm
-XRE1B EI1 GND GND rppd w=1e-6 l=1.284e-6
-XRE1C EI1 GND GND rppd w=1e-6 l=1.284e-6
-XRE1D EI1 GND GND rppd w=1e-6 l=1.284e-6
-XRE2A EI2 GND GND rppd w=1e-6 l=1.284e-6
-XRE2B EI2 GND GND rppd w=1e-6 l=1.284e-6
-XRE2C EI2 GND GND rppd w=1e-6 l=1.284e-6
-XRE2D EI2 GND GND rppd w=1e-6 l=1.284e-6
-XRE3A EI3 GND GND rppd w=1e-6 l=1.284e-6
-XRE3B EI3 GND GND rppd w=1e-6 l=1.284e-6
-XRE3C EI3 GND GND rppd w=1e-6 l=1.284e-6
-XRE3D EI3 GND GND rppd w=1e-6 l=1.284e-6
-XRE4A EI4 GND GND rppd w=1e-6 l=1.284e-6
-XRE4B EI4 GND GND rppd w=1e-6 l=1.284e-6
-XRE4C EI4 GND GND rppd w=1e-6 l=1.284e-6
-XRE4D EI4 GND GND rppd w=1e-6 l=1.284e-6
+XRE1A EI1 GND GND rppd w=1e-6 l=0.765e-6       ; RE_U 267 ohm
+XRE1B EI1 GND GND rppd w=1e-6 l=0.765e-6
+XRE1C EI1 GND GND rppd w=1e-6 l=0.765e-6
+XRE2A EI2 GND GND rppd w=1e-6 l=0.765e-6
+XRE2B EI2 GND GND rppd w=1e-6 l=0.765e-6
+XRE2C EI2 GND GND rppd w=1e-6 l=0.765e-6
+XRE3A EI3 GND GND rppd w=1e-6 l=0.765e-6
+XRE3B EI3 GND GND rppd w=1e-6 l=0.765e-6
+XRE3C EI3 GND GND rppd w=1e-6 l=0.765e-6
+XRE4A EI4 GND GND rppd w=1e-6 l=0.765e-6
+XRE4B EI4 GND GND rppd w=1e-6 l=0.765e-6
+XRE4C EI4 GND GND rppd w=1e-6 l=0.765e-6
 XCE1 EI1 GND GND cap_rfcmim w=6.336e-06 l=6.336e-06  ; ~70 fF: 1/(2 pi R_E C_E) ~ 23 GHz
 XCE2 EI2 GND GND cap_rfcmim w=6.336e-06 l=6.336e-06
 XCE3 EI3 GND GND cap_rfcmim w=6.336e-06 l=6.336e-06
@@ -65,7 +61,7 @@ XCX8 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 XRBL MID GND GND rppd w=1e-6 l=38.89e-6        ; 10 kohm bleeder (DR-3)
 * --- load, sized with the 50 ohm port: 100 ohm || 50 ohm = 33 ohm at RF, 0.8 V drop at 8 mA;
 *     8 mA x 33 ohm = 0.27 V peak at the port sets the output P1dB (DR-9)
-XRL VCCA C2 GND rppd w=10e-6 l=3.2e-06        ; 100 ohm
+XRL LD C2 GND rppd w=10e-6 l=3.2e-06        ; 100 ohm
 * --- output block (bottom plate on the port side, which the 50 ohm load holds)
 XCO C2 OUT GND cap_rfcmim w=2.315e-05 l=2.315e-05      ; 0.6 pF
 * --- VCCA decoupling beside the load (DR-14), as in stage1: four RF units and a damped bulk branch

@@ -1,7 +1,7 @@
 * dac_curve: the DAC and replica transfer, code 0..63 with DONE low, then 63 with DONE high
 * (owner: bias). The harness's drivers and the lna as the vb1/vb2 load; one operating point a
 * code. I_DAC = (I_VCCB(code) - I_VCCB(0)) / 2 (the hv mirror doubles it on VCCB),
-* I_rep = (VDDL - VREP) / 130.14. Prints unit_ua (I_DAC(63) / 63), dnl_max_lsb (largest
+* I_rep = (VDDL - VREP) / 86.76 (Rrep at tt). Prints unit_ua (I_DAC(63) / 63), dnl_max_lsb (largest
 * |step / mean step - 1| of I_DAC), half_lsb (the DONE half unit at code 63, in LSB),
 * irep42_ma; writes dac_curve.txt (code, I_DAC, I_rep) for docs/plots/bias_plots.py.
 .include benches/include/bias_harness.inc
@@ -33,7 +33,7 @@ while c < 64
   alter vtc0 = b*vl
   op
   let ib = -i(vsb)
-  let ir = (v(vddl) - v(vrep)) / 130.14
+  let ir = (v(vddl) - v(vrep)) / 86.76
   set opplot = $curplot
   setplot $accplot
   let ivccb[c] = {$opplot}.ib

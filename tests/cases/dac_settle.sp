@@ -1,7 +1,7 @@
 * dac_settle: replica settling after code changes (owner: bias). The harness's supplies and
 * stdcell drivers, but PWL code sources: preset code 42 (DONE low), then 32, 48, 40, 44, 42, 43
 * as a search would step them (one change every 200 ns, 0.2 ns edges through 1 kohm and a
-* stdcell buffer), then 42 with DONE high. The lna loads vb1/vb2. I_rep = (VDDL - VREP) / 130.14.
+* stdcell buffer), then 42 with DONE high. The lna loads vb1/vb2. I_rep = (VDDL - VREP) / 86.76 (Rrep, fifteen 1.3014 kohm units at tt).
 * Prints lsb_ua (I_rep(43) - I_rep(42)), settleK_ns for each change (time to stay within 1/4 LSB
 * of the value 180-195 ns after the change; negative = never entered) and settle_max_ns;
 * writes dac_settle.txt (time, I_rep) for docs/plots/bias_plots.py.
@@ -45,7 +45,7 @@ xa b rfout vb1 vb2 vcca 0 lna
 .control
 save v(vddl) v(vrep) v(xbias.bl)
 tran 0.1n 1700n
-let irep = (v(vddl) - v(vrep)) / 130.14
+let irep = (v(vddl) - v(vrep)) / 86.76
 * LSB from the 42 -> 43 step (changes 5 and 6)
 meas tran i42 avg irep from=1280n to=1295n
 meas tran i43 avg irep from=1480n to=1495n

@@ -3,7 +3,7 @@
 * this sample's transistors, with DONE high. Prints ratio = I_core / I_rep, where I_core is
 * the VCCA supply current (the CE devices plus the fixed bleeders and cascode dividers, the
 * quantity that calibration sets: I_VCCA = K IREF) and I_rep = (VDDL - VREP) / Rrep with
-* Rrep = Rref / 20 by the units' count, Rref read from the bench's 100 uA through it (as the
+* Rrep = Rref / 30 by the units' count, Rref read from the bench's 100 uA through it (as the
 * trim bench does; the units' own mismatch, ~0.1 %, is small beside the spread under test).
 * Run over fixed seeds by
 * tests/test_dr1_ratio.py (tt) and tests/dr1_corners.py (slow_hot, fast_cold, recorded).
@@ -19,7 +19,7 @@ xa b rfout vb1 vb2 vcca 0 lna
 op
 let i_core_ma = -i(vsa) * 1e3
 let rref = (v(vddl) - v(iref)) / 100u
-let i_rep_ma = (v(vddl) - v(vrep)) * 20 / rref * 1e3
+let i_rep_ma = (v(vddl) - v(vrep)) * 30 / rref * 1e3
 let ratio = i_core_ma / i_rep_ma
 let v_bl = v(xbias.bl)
 print i_core_ma i_rep_ma ratio v_bl
