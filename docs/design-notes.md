@@ -252,6 +252,110 @@ were decks outside the repository at tt through `signoff sim`; benches are named
    from the measured 0.535 mA of standby current (Logic and loop, item 5). The R_E x Nx and
    R_B x emitters rules held, so the replica ratio needed no change.
 
+## Real supplies, RF parasitics and the re-cut for 60 GHz (step 2)
+
+Design failures met while making the first cut real (DR-11 to DR-16), each with its cause and
+fix. "rfh" runs are a scratch RF harness outside the repository: the project's cells and
+bias_dac at the corner's trim code, the pin models, .sp 1-100 GHz and .noise at 24/60 GHz as the
+benches run them; figures are schematic unless "extracted" is said.
+
+1. **The first cut oscillates on a real supply (DR-14).** With the pin model (0.5 nH, 0.5 ohm) on
+   VCCA, VCCB and VDDL and nothing on chip but esd_half's new VDDL units, sparam at tt read
+   K = -17.6, gain60 22.5 dB, ripple60 5.6 dB (signoff sim sparam, tt). Cause: no decoupling on
+   VCCA; both loads return to the same 0.5 nH. Fix: damped MIM decoupling in each stage beside
+   its load, in bias_dac on VCCB and VDDL, and RF units in esd_half. Attempt 1 (six 0.6 pF RF units
+   and 2 x 2.4 pF behind 12 ohm per stage; VCCB 2 units and 2 x 2.4 pF behind 10 ohm; VDDL 2 units
+   and 4 x 2.4 pF behind 6 ohm): supply_z at tt q = 2.10 (VCCA, 12.4 ohm peak at 1.9 GHz), 1.57
+   (VCCB), 2.00 (VDDL): damped too little, because the undamped units were as large as the bulk.
+   Attempt 2 (kept): four RF units and 4 x 2.4 pF behind 11.7 ohm per stage, VCCB one unit and
+   2 x 2.4 pF behind 11.8 ohm, VDDL 6 x 2.4 pF behind 6.6 ohm and no undamped units in bias_dac
+   (bulk : undamped ~4-6): q = 1.21 / 1.20 / 1.28, and the rails below 2 ohm at 24 and 60 GHz
+   where the RF returns (VCCA 1.01 / 0.31 ohm, VDDL 1.81 / 0.61 ohm) (supply_z, tt).
+2. **The RF MIM models and the wire loads took 6 dB of 60 GHz gain at slow_hot (DR-11).** With
+   C_B, C_E, C_X, C_C, C_EQ, C_O as cap_rfcmim (C_X as eight 10 um units, DR-15) and the first
+   wire-load estimates, the untuned first cut read gain 10.73 / 3.55 dB and NF 4.46 / 9.72 dB at
+   slow_hot against 13.22 / 9.44 dB and 7.41 dB before (rfh, old NF lines; ideal supplies give the
+   same: the decoupling is not the cause). One element back at a time (rfh, slow_hot, 60 GHz
+   gain from 3.55 dB): stage two's wire loads 4.72, C_C ideal 4.51, C_EQ ideal 4.07, C_O ideal
+   3.70; the old stage two 6.53, the old stage one 5.34, the old ladder 5.57 dB. Cause: the
+   plates' substrate path and series inductance and the wire capacitance detune the ladder, Le
+   and the interstage resonance (the 60 GHz reflection minimum moved to 53.5 GHz). Fix: re-tune
+   (Nelder-Mead on the rfh figures at tt, slow_hot and fast_cold) and the re-cut of item 6.
+3. **Stage one's C_E plates load E (DR-11).** Four 0.6 pF plates put ~28 fF of bottom-plate
+   substrate capacitance and ~18 pH each on E; with 8-12 um plates the 60 GHz gain at slow_hot
+   rose by ~1 dB at the same tuning (rfh). Fix: smaller C_E plates, a partial bypass at 24 GHz
+   (also a little resistive degeneration there, which narrows the 24 GHz gain's spread over the
+   corners).
+4. **The 24 GHz gain spreads 5.5-6 dB over the corners and P1dB binds at fast_cold.** Per stage
+   at 24 GHz (rfh): stage one (inductively degenerated, gain ~ f_T) 12.6 / 14.6 / 16.5 dB at
+   slow_hot / tt / fast_cold, stage two (resistively degenerated) 4.2 / 4.2 / 4.1 dB; f_T of an
+   npn13G2 Nx=1 at V_CE 0.85 V runs from ~230 GHz (wcs, 85 C, 0.56 mA) to ~590 GHz (bcs, -40 C)
+   (scratch ngspice .ac). The fast_cold input P1dB was -20.43 dBm at 18.98 dB gain (p1db bench),
+   stage two compressing first (its emitters swing to a third of their bias at -20 dBm). So the
+   gain at 24 GHz must stay near 18 dB at fast_cold and at least 12 dB at slow_hot. Fix: the
+   re-cut of item 6 (stage two at 9 mA) and the tuning for the window; the aim gain_24 >= 13 dB
+   at slow_hot does not fit inside it (listed).
+5. **nf_60 at slow_hot sits at its limit; where its noise comes from.** .noise contributions at
+   60 GHz, slow_hot (rfh, J0 0.5 mA, shunt peaking): source 18 %, stage one 39 % (its CB pair 16 %,
+   CE 16 %, load 6 %), stage two 25 %, Ls 4 %, Lp 4 %, the bench's 50 ohm load 3 %, the protection
+   halves 2 %, C_B 1 %. The ladder already presents the noise match at 60 GHz (.sp from RFIN: NF
+   6.84 dB, NFmin 6.84 dB at the circuit's 85 C). Tried, not kept: a mid-node inductor in stage
+   one (40 / 80 / 120 pH: NF60 7.49 / 7.43 / 7.55 dB, S11 at 24 GHz lost, unstable at fast_cold with
+   120 pH); stage one's CB smaller (2 x Nx=6 / 5 / 4: 60 GHz gain -0.9 / -1.7 / -2.8 dB) or larger
+   (2 x Nx=10: -0.1 dB, NF +0.2 dB); its cascode base 100 mV lower (no change: headroom is not the
+   limit); 8 or 16 stage-one emitters at J0 0.5 mA (no gain in NF60). Kept: shunt-peaking inductors
+   in series with both loads (item 6): 300 pH on stage two's load 7.43 -> 9.47 dB at 60 GHz, 300 pH
+   on stage one's NF60 7.74 -> 7.31 dB (rfh, slow_hot, before re-tuning).
+6. **The re-cut (kept): J0 = 0.75 mA per emitter and shunt peaking.** f_T at slow_hot rises from
+   ~232 to ~255 GHz and the devices' junction capacitance per mA falls by a third. Stage one 4 x
+   Nx=2 (6 mA), stage two 4 x Nx=3 (9 mA, for its output swing), replica 4 x Nx=1 at 3 mA with Rrep
+   fifteen units (Rref/Rrep = 30, VREP unchanged), the master at 0.75 mA, R0 56 kohm (unit 18 uA at
+   tt), RE_U 267 ohm; the loads return to VCCA through lna's shunt-peaking inductors (ports LD). At
+   the same tuning the re-cut read 12.63 / 10.06 dB and NF60 7.51 dB at slow_hot against 11.78 /
+   8.60 / 7.69 dB (rfh). Trim with the re-cut (signoff sim trim, five corners): codes 44 / 57 / 54 / 36
+   / 34 (tt, slow_hot, slow_cold, fast_hot, fast_cold), replica within 0.8 % of 3 mA, dac_curve's
+   largest step error 0.06 LSB (slow_cold); power at tt 39.0 (VCCA) + 4.0 (VCCB) + 4.5 (VDDL) mW in
+   the trim bench. The price: the power aim (42.5 mW at tt) and the VDDL budget (3.5 mW) are missed
+   (listed); the row (50 mW) holds.
+7. **The NF bench counted the source at 317 K (DR-17's tests).** ngspice-45 gives a resistor with
+   an instance temp=16.85 the noise of 16.85 C + TNOM; a lone 50 ohm source read NF 0.387 dB.
+   Fix: nf_measure.inc switches the source's noise off and adds 4kT0R at 290 K by hand; noise at
+   tt fell 0.22 / 0.12 dB (2.74 -> 2.52, 5.32 -> 5.20 dB, first cut). (Found by the measurement
+   tests of DR-17; the .sp/.noise gap of Ladder and LNA item 7 is partly this.) Two more slips
+   those tests found and fixed: scikit-rf reads a NaN S-parameter as -100 dB (sparam_post now
+   refuses non-finite values), and the posts printed figures rounded across their limits (K =
+   0.99996 as 1; every digit is printed now); chain_post stopped on a missing chain.txt and did
+   not count the time step across its window's start.
+8. **Stage one's idle cascode at 1.372 V at fast_cold (DR-16).** vce_stage1 (DC sweep of the bias
+   line from zero current, stage alone, pin model): idle CB 1.372 V at fast_cold. Attempt 1 (not
+   kept): a weaker bleeder (20 / 30 kohm) lowered the idle point to 1.366 / 1.361 V but the sweep's
+   highest V_CE stayed 1.373 V, now at ~0.16 mA where the load drop is still small and the CB's V_BE
+   has risen. Attempt 2 (kept): the divider top 11.45 -> 10.8 kohm, Y 25 mV higher: idle CB 1.345 V
+   at fast_cold, the CB's operating V_CE at slow_cold 0.588 -> 0.563 V (vce_stage1, five corners).
+   Stage two likewise (10.85 -> 10.5 kohm): 1.358 -> 1.345 V at fast_cold.
+9. **The drawn protection half carries 5x its estimated wiring (esd_half, extracted).** N 10.6 fF
+   against the 2 fF estimate (Protection-half layout, below); the pad-side terminal
+   capacitance of the pair went from 75.4 to 96.6 fF and the 24 GHz reflection minimum from 23.5
+   to 20.5 GHz at tt. Fix: the ladder re-tuned on the extracted half (Lsh, Ls, C_B).
+
+## Protection-half layout
+
+Failures met while drawing `esd_half` (layout/core.py, `signoff run signoff/esd_half.toml`).
+
+1. **N carried 15.8 fF of wiring, against the 2 fF estimate (signoff extract).** Cause: the
+   Metal2 straps of N and VDDL ran 0.25 um from the other net's emitter bars, and N's strap had
+   Metal3 on it. Fix: the Metal2 of N and of VDDL starts 0.7 um clear of the bars, and N's strap
+   is Metal2 only: 7.33 fF to GND and 3.28 fF to VDDL (10.6 fF). Moving the Metal2 clear saved 1.7
+   and 1.6 fF, dropping Metal3 1.7 fF; the rest is the PCells' own metal as Magic extracts it.
+2. **The ladder's lower reflection minimum left the 24 GHz band with the extracted halves
+   (esdcap and sparam, tt).** cterm of the pair 75.4 -> 96.6 fF, the minimum 23.5 -> 20.5 GHz,
+   s11_24 -12.01 -> -9.74 dB (first-cut ladder). Cause: the wiring of item 1. Fix: the ladder
+   re-tuned on the extracted half (Real supplies ... item 9).
+3. **The planted half-emitter fault in kind models.** There is no LVS in a kind-models run: the
+   Nx = 4 drawing is extracted (`XDL ... npn13g2 nx=4`), simulated, and esd_cap fails
+   (30.54 fF, at least 40); in signoff/esd_half.toml the same patch fails lvs and cj0_half
+   (15.27 fF, at least 20). A catch, not a crash.
+
 ## Stage-two layout
 
 Failures met while drawing `stage2` (layout/core.py, `signoff run signoff/stage2.toml`), each
