@@ -6,6 +6,10 @@
 * 400 ohm rppd unit RE_U (w = 1 um, l = 1.284 um; one per emitter, in parallel copies), every base
 * feed the 8 kohm unit RB_U (w = 0.5 um, l = 15.478 um; R_B x emitters = 32 kohm), so the units'
 * contact resistance and its temperature coefficient cancel in the core : replica ratio.
+* Drawn by layout/core.py (build/gds/stage1.gds): the extracted layout carries the wiring
+* capacitance now, so this schematic holds the devices only (LVS refuses ideal elements). The
+* four long resistors are drawn bent: their lines give the PCell's l (one segment) and b, each
+* within 0.01 % of the straight length's resistance (kit rppd model, tt, ngspice .op).
 .subckt stage1 B E OUT VB1 VCCA GND
 * --- base feed: 3 x RB_U in parallel = 2.667 kohm for 12 emitters (R_B x emitters = 32 kohm, DR-5),
 *     >= 2 kohm so its noise costs <= 0.15 dB (DR-6)
@@ -44,9 +48,9 @@ XQC2 OUT XCB MID GND npn13G2 Nx=8
 * --- cascode base: Y = k x VCCA (k = 0.45 at tt with the diode current) plus one V_BE of a
 *     diode-connected npn13G2 at about the bleeder's density, so the idle mid-node (EN low,
 *     no core current) sits near Y and both devices stay below 1.4 V at 2.625 V (DR-3)
-XR1 VCCA Y GND rppd w=1e-6 l=42.0e-6           ; 10.8 kohm, divider top (0.13 mA): Y 25 mV above the first cut's (DR-16)
-XR2 Y GND GND rppd w=1e-6 l=30.27e-6           ; 7.8 kohm, divider bottom: Y = 1.12 V = 0.45 VCCA at tt
-XR3 VCCA XCB GND rppd w=1e-6 l=78.04e-6        ; 20 kohm, 28 uA: ~19 uA in the diode, the rest feeds the CB base
+XR1 VCCA Y GND rppd w=1e-6 l=20.365e-6 b=1     ; 10.8 kohm (drawn bent once, = l 42.0 um straight), divider top (0.13 mA): Y 25 mV above the first cut's (DR-16)
+XR2 Y GND GND rppd w=1e-6 l=14.5e-6 b=1        ; 7.8 kohm (bent once, = l 30.27 um straight), divider bottom: Y = 1.12 V = 0.45 VCCA at tt
+XR3 VCCA XCB GND rppd w=1e-6 l=18.56e-6 b=3     ; 20 kohm (bent three times, = l 78.04 um straight), 28 uA: ~19 uA in the diode, the rest feeds the CB base
 XQD XCB XCB Y GND npn13G2 Nx=1                 ; diode: one V_BE at ~19 uA/emitter (CB idle: 0.11 mA / 16 = 7 uA/emitter)
 * CB base RF ground (DR-15): eight small RF MIM units, not one plate: each 10 um unit has ~13.5 pH
 * (self-resonance ~110 GHz), so the base stays capacitive to 100 GHz (an inductive CB base reads
@@ -60,7 +64,7 @@ XCX6 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 XCX7 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 XCX8 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 * --- permanent bleeder on the mid-node: ~0.11 mA whenever VCCA is up (DR-3)
-XRBL MID GND GND rppd w=1e-6 l=38.89e-6        ; 10 kohm
+XRBL MID GND GND rppd w=1e-6 l=5.425e-6 b=5    ; 10 kohm (bent five times, = l 38.89 um straight)
 * --- load: 126 ohm, 0.76 V drop at 6 mA (tuned with the equaliser for the gain tilt)
 XRL VCCA OUT GND rppd w=8e-6 l=3.8e-06        ; 126 ohm
 * --- VCCA decoupling beside the load (DR-14): four 20 um RF MIM units hold the load's top at RF
@@ -77,10 +81,4 @@ XCD1 VD GND GND cap_rfcmim w=40e-6 l=40e-6     ; 2.4 pF bulk
 XCD2 VD GND GND cap_rfcmim w=40e-6 l=40e-6
 XCD3 VD GND GND cap_rfcmim w=40e-6 l=40e-6
 XCD4 VD GND GND cap_rfcmim w=40e-6 l=40e-6
-* --- estimated wire loads until the layout exists (Metal2-3 lines ~0.1 fF/um over substrate)
-CWB B GND 3f                                   ; B: ~30 um, the four bases and the feed to the port
-CWE E GND 3f                                   ; E: ~30 um, four emitter branches to the Le port
-CWM MID GND 3f                                 ; MID: ~30 um, four CE collectors to the two CB emitters
-CWO OUT GND 3f                                 ; OUT: ~30 um, CB collectors and the load to the port
-CWX XCB GND 2f                                 ; XCB: ~20 um, CB bases, diode and MIM units
 .ends stage1

@@ -158,7 +158,362 @@ def esd_half(ly):
     return top
 
 
-CELLS = {"esd_half": esd_half}
+def stage1(ly):
+    """Stage one of the LNA (cells/stage1.spice): the cascode npn13G2 stage with its emitter
+    resistors and C_E units, base feed, cascode-base network and bypass, mid-node bleeder, load,
+    and the VCCA decoupling (RF units and the damped bulk branch). Its inductors are not here:
+    B, E and OUT are their ports (TopMetal1 landing pads), VB1 the bias line's.
+
+    Floor plan, bottom up: the emitter tree (E); one column per CE instance (its R_E units, its
+    C_E unit, the device) repeated four times at one pitch; the base tree (B) between the C_E
+    row and the devices; the mid-node bus (MID) over the collectors; the CB pair at the centre
+    with the cascode-base bypass units on both sides; the load above the CB collectors; the
+    VCCA units above the load's top; the bulk branch on top; the cascode-base bias in the left
+    corner. RF wiring is on Metal4/Metal5 and narrow: Magic's fringe capacitance (27-37 aF/um
+    an edge on every metal) outweighs the area term, so a narrow Metal5 line is cheaper than a
+    TopMetal1 one; TopMetal1 carries only the emitter drops, the ports and the AC-grounded nets.
+    """
+    # ---- every device size (um): name -> PCell parameters. cells/stage1.spice holds the same
+    # values (bent resistors as the PCell's l and b); change both together.
+    size = {
+        "XQ": {"Nx": 3},                          # XQ1-XQ4: common-emitter core, 3 emitters each
+        "XQC": {"Nx": 8},                         # XQC, XQC2: common-base pair
+        "XQD": {"Nx": 1},                         # cascode-base diode
+        "XRB": {"w": 0.5, "l": 15.48},            # XRB1-XRB3: RB_U base-feed unit, 8 kohm (*)
+        "XRE": {"w": 1.0, "l": 1.285},            # XRE1A-XRE4C: RE_U emitter unit, 400 ohm, 3 a CE (*)
+        "XCE": {"w": 11.68, "l": 11.68},          # XCE1-XCE4: C_E, one RF MIM a CE
+        "XR1": {"w": 1.0, "l": 20.365, "b": 1},   # divider top, 10.8 kohm
+        "XR2": {"w": 1.0, "l": 14.5, "b": 1},     # divider bottom, 7.8 kohm
+        "XR3": {"w": 1.0, "l": 18.56, "b": 3},    # cascode-base feed, 20 kohm
+        "XRBL": {"w": 1.0, "l": 5.425, "b": 5},   # mid-node bleeder, 10 kohm
+        "XRL": {"w": 8.0, "l": 3.8},              # load, 126 ohm
+        "XCX": {"w": 10.0, "l": 10.0},            # XCX1-XCX8: cascode-base bypass units
+        "XCV": {"w": 20.0, "l": 20.0},            # XCV1-XCV4: VCCA RF decoupling units
+        "XRD": {"w": 20.0, "l": 0.63},            # damping resistor of the bulk branch
+        "XCD": {"w": 40.0, "l": 40.0},            # XCD1-XCD4: bulk decoupling
+    }
+    # (*) The units' schematic lengths (15.478, 1.284 um) are off the kit's 5 nm drawing grid
+    # (the PCell then puts contacts off grid, a DRC error); they are drawn on the nearest grid
+    # point, 0.013 % and 0.078 % longer, which LVS accepts (sizes within 1 %).
+    # Room for the re-tune. C_E's place (and so the column pitch and every RF line that spans
+    # the row) is drawn for a side of 16.4 um (1.4 x 11.68), the load's for a length of 5.0 um
+    # (1.3 x 3.8); a larger value stops here. Everything else is placed from its own size.
+    S_CE, L_RL = 16.4, 5.0
+    s_ce, s_cx, s_cv, s_cd = (size[k]["w"] for k in ("XCE", "XCX", "XCV", "XCD"))
+    if s_ce > S_CE or size["XRL"]["l"] > L_RL:
+        sys.exit("layout/core.py: stage1: C_E or the load outgrows its place (S_CE, L_RL)")
+
+    top = ly.create_cell("stage1")
+    net = {n: Net(top, n) for n in ("B", "E", "OUT", "VB1", "VCCA", "GND", "MID", "XCB", "Y",
+                                    "VD", "EI1", "EI2", "EI3", "EI4")}
+    B, E, OUT, VB1, VCCA, GND, MID, XCB, Y, VD = (net[n] for n in (
+        "B", "E", "OUT", "VB1", "VCCA", "GND", "MID", "XCB", "Y", "VD"))
+    dbu = ly.dbu
+    keep = pya.Region()   # device areas that the ground plane stays out of
+    R0, R90, R180, R270, M90 = (pya.DTrans.R0, pya.DTrans.R90, pya.DTrans.R180,
+                                pya.DTrans.R270, pya.DTrans.M90)
+
+    def um(v):
+        return f"{v:g}u"
+
+    def res(name, turn, left=None, bottom=None, top_=None):
+        """One rppd of the table, its (turned) outline's lower-left (or top) at the point given.
+        Returns its two Metal1 terminals and its outline."""
+        p = size[name]
+        params = {"w": um(p["w"]), "l": um(p["l"]), **({"b": p["b"]} if "b" in p else {})}
+        bb = ly.create_cell("rppd", "SG13_dev", params).dbbox().transformed(
+            pya.DCplxTrans(pya.DTrans(turn, pya.DVector())))
+        y = bottom - bb.bottom if top_ is None else top_ - bb.top
+        pins = place(top, "rppd", params, left - bb.left, y, turn)
+        box = pins["cell"].dbbox().transformed(pins["trans"])
+        keep.insert(box.enlarged(0.4, 0.4).to_itype(dbu))
+        return pins["M1"], box
+
+    def mim(name, turn, left, bottom, minus_gnd=True):
+        """One cap_rfcmim of the table, its guard ring's lower-left at (left, bottom). Returns
+        its ring, MIM, top-plate (TopMetal1) outlines. A grounded bottom plate (MINUS) is tied
+        to the ring through Metal1-Metal5 along the ring's side under the MINUS feed."""
+        s = size[name]["w"]
+        rot = pya.DCplxTrans(pya.DTrans(turn, pya.DVector()))
+        rb = pya.DBox(-5.6, -5.6, s + 5.6, s + 5.6).transformed(rot)
+        pins = place(top, "rfcmim", {"w": um(s), "l": um(size[name]["l"])},
+                     left - rb.left, bottom - rb.bottom, turn)
+        t = pins["trans"]
+        m = {"ring": pya.DBox(-5.6, -5.6, s + 5.6, s + 5.6).transformed(t),
+             "mim": pya.DBox(0, 0, s, s).transformed(t),
+             "plate": pya.DBox(-5.6, 0.36, s - 0.36, s - 0.36).transformed(t)}
+        GND.region("M1", "M1", ring(top, pins))
+        keep.insert(m["ring"].enlarged(-2.0, -2.0).to_itype(dbu))   # inside the ring
+        if minus_gnd:
+            st = pya.DBox(s + 3.6, -0.6, s + 5.6, s + 0.6).transformed(t)
+            GND.box("M1", "M5", st.left, st.bottom, st.right, st.top)
+        return m
+
+    def bjt(name, x, y):
+        """One npn13G2 of the table, origin (first emitter) at (x, y), unturned: base strip
+        below, emitter bar (Metal2) in the middle, collector strip above."""
+        nx = size[name]["Nx"]
+        place(top, "npn13G2", {"Nx": nx}, x, y)
+        keep.insert(pya.DBox(x - 3.35, y - 3.33, x + (nx - 1) * 1.85 + 3.35, y + 3.78)
+                    .enlarged(0.4, 0.4).to_itype(dbu))
+        return x + (nx - 1) * 0.925   # the centre of its emitters
+
+    # ---- the four CE columns: one pitch, each column a copy of the first --------------------
+    F_CE = S_CE + 11.2                 # C_E's place with its guard ring
+    P = F_CE + 0.8                     # column pitch (guard rings 0.8 apart)
+    xcs = [-1.5 * P, -0.5 * P, 0.5 * P, 1.5 * P]
+    f_ce = s_ce + 11.2
+    y_ring = -7.6                      # top of every C_E guard ring (its top-plate feed side)
+    l_re = size["XRE"]["l"]
+    plates = []
+    for k, x in enumerate(xcs):
+        ei = net[f"EI{k + 1}"]
+        bjt("XQ", x - 1.85, 0.0)
+        # base: a 1 um Metal1 tab down from the strip, Metal2-Metal4 0.8 um under the emitter
+        # bar, then Metal4 down to the base bus
+        B.box("M1", "M1", x - 0.5, -2.6, x + 0.5, -1.02)
+        B.box("M2", "M4", x - 0.5, -2.6, x + 0.5, -1.6)
+        B.box("M4", "M4", x - 0.5, -4.6, x + 0.5, -1.6)
+        # collector: a 1 um Metal1 tab up from the strip, Metal2-Metal5 1.2 um over the bar
+        MID.box("M1", "M1", x - 0.5, 1.02, x + 0.5, 3.0)
+        MID.box("M2", "M5", x - 0.5, 2.0, x + 0.5, 3.0)
+        # emitter: up the bar to Metal4, Metal5 and TopMetal1 2.2 um high, then one 3 um
+        # TopMetal1 drop over the base strip and the base bus onto C_E's top-plate feed
+        ei.box("M2", "M4", x - 1.5, -0.785, x + 1.5, 0.77)
+        ei.box("M5", "TM1", x - 1.5, -1.1, x + 1.5, 1.1)
+        ei.box("TM1", "TM1", x - 1.5, y_ring - 1.0, x + 1.5, 1.1)
+        # C_E turned so that its top-plate feed faces up (the device) and its bottom plate
+        # (E) down; its ring is a ground tie
+        m = mim("XCE", R270, x - f_ce / 2, y_ring - f_ce, minus_gnd=False)
+        plates.append((x - s_ce / 2 - 0.6, x + s_ce / 2 + 0.6, m))
+        rb = m["ring"].bottom
+        # the three R_E units right under C_E's ring, turned: their E ends up, on C_E's bottom
+        # plate (Metal5 up into its feed), their EI ends down, on a TopMetal1 strip that comes
+        # down from C_E's top plate (DC only: at RF C_E shorts R_E)
+        oy = rb - 2.23
+        for j in range(3):
+            res("XRE", R180, x + 0.5 + 1.9 * j, top_=oy + 0.61)
+        E.box("M1", "M1", x + 0.72, oy + 0.13, x + 5.48, rb - 0.4)
+        E.box("M2", "M5", x + 0.72, oy + 0.3, x + 5.48, rb - 0.4)
+        E.box("M5", "M5", x + 0.72, oy + 0.3, x + 5.48, rb + 0.5)
+        ye = oy - l_re
+        ei.box("M1", "M1", x + 0.72, ye - 2.8, x + 5.48, ye - 0.13)
+        ei.box("M2", "M4", x + 0.72, ye - 2.8, x + 5.48, ye - 0.3)
+        ei.box("M5", "TM1", x + 0.72, ye - 2.8, x + 3.2, ye - 0.3)
+        ei.box("TM1", "TM1", x + 0.72, ye - 2.8, x + 3.2, m["plate"].bottom + 1.0)
+
+    # ---- emitter node (E): the four C_E bottom plates joined side by side by 3 um Metal5
+    # bridges across the guard rings at mid-height; the port (TopMetal1 pad) on the centre one
+    y_e = (plates[0][2]["mim"].bottom + plates[0][2]["mim"].top) / 2
+    for (_, r, _), (l, _, _) in zip(plates, plates[1:]):
+        E.box("M5", "M5", r - 1.0, y_e - 1.5, l + 1.0, y_e + 1.5)
+    E.box("M5", "TM1", -1.2, y_e - 1.2, 1.2, y_e + 1.2)
+
+    # ---- base bus (B, Metal4, 1 um) under the devices, from the first base to the last; the
+    # port (TopMetal1 pad) at its centre
+    B.box("M4", "M4", xcs[0] - 0.5, -4.6, xcs[3] + 0.5, -3.6)
+    B.box("M4", "TM1", -1.2, -5.3, 1.2, -2.9)
+
+    # ---- base feed: the three RB_U units lengthwise between the two inner devices, their
+    # left ends on B (Metal4 down to the bus), their right ends the VB1 port
+    l_rb = size["XRB"]["l"]
+    for yb in (-2.45, -0.95, 0.55):
+        res("XRB", R270, -(l_rb + 1.22) / 2, yb)
+    x_l, x_r = -l_rb / 2 - 0.13, l_rb / 2 + 0.13     # inner edges of the terminals
+    B.box("M1", "M1", x_l - 1.0, -2.23, x_l, 1.23)
+    B.box("M2", "M4", x_l - 1.0, -2.23, x_l, 1.23)
+    B.box("M4", "M4", x_l - 1.0, -4.6, x_l, 1.23)
+    VB1.box("M1", "M2", x_r, -2.23, x_r + 1.0, 1.23)
+
+    # ---- mid-node (MID, Metal5, 1.5 um): a bus over the four collectors, one stem up to each
+    # CB emitter bar; the bleeder at the bus's right end
+    y_cb = 8.5
+    MID.box("M5", "M5", xcs[0] - 0.5, 2.0, xcs[3] + 6.9, 3.5)
+    _, bb = res("XRBL", R180, xcs[3] + 5.8, top_=3.9)
+    MID.box("M1", "M1", bb.left + 0.22, 2.0, bb.left + 1.18, 3.7)       # its left terminal
+    MID.box("M2", "M5", bb.left + 0.22, 2.0, bb.left + 1.18, 3.5)
+    GND.box("M1", "M1", bb.right - 1.18, 3.4, bb.right - 0.22, 5.0)     # right one, to the ring
+
+    # ---- the CB pair at the centre, 20.5 um apart, bases down (XCB), collectors up (OUT).
+    # XCB leaves each base strip at the pair's outer end only (a Metal1 tab to the riser), so
+    # no XCB metal runs along the emitter bars
+    for ox, tab in ((-16.725, (-22.4, -16.725)), (3.775, (16.725, 22.4))):
+        c = bjt("XQC", ox, y_cb)
+        XCB.box("M1", "M1", tab[0], y_cb - 2.4, tab[1], y_cb - 1.02)
+        MID.box("M2", "M5", c - 0.75, y_cb - 0.785, c + 0.75, y_cb + 0.77)
+        MID.box("M5", "M5", c - 0.75, 2.0, c + 0.75, y_cb + 0.77)
+        for a in (-0.925, 5.975, 12.875):            # three 1 um taps along each collector strip
+            OUT.box("M1", "M1", ox + a, y_cb + 1.02, ox + a + 1.0, y_cb + 3.2)
+            OUT.box("M2", "M5", ox + a, y_cb + 2.2, ox + a + 1.0, y_cb + 3.2)
+    OUT.box("M5", "M5", -17.65, y_cb + 2.2, 17.65, y_cb + 3.7)
+
+    # ---- the load straight above, its bottom on OUT (port pad between), its top on VCCA
+    l_rl = size["XRL"]["l"]
+    y_rl = y_cb + 5.6
+    res("XRL", R0, -4.2, y_rl - 0.61)
+    OUT.box("M1", "M1", -3.98, y_cb + 3.9, 3.98, y_rl - 0.13)
+    OUT.box("M2", "M4", -3.98, y_cb + 3.9, 3.98, y_rl - 0.3)
+    OUT.box("M5", "M5", -3.98, y_cb + 2.2, 3.98, y_rl - 0.3)
+    OUT.box("TM1", "TM1", -1.5, y_cb + 2.4, 1.5, y_rl - 0.3)            # the port's pad
+    y_v = y_rl + L_RL + 0.43 + 2.4                   # bottom of the first VCCA unit's ring
+    VCCA.box("M1", "M1", -3.98, y_rl + l_rl + 0.13, 3.98, y_v - 1.0)
+    VCCA.box("M2", "M5", -3.98, y_rl + l_rl + 0.3, 3.98, y_v - 0.5)
+    VCCA.box("TM1", "TM1", -3.98, y_rl + l_rl + 0.3, 3.98, y_v + 1.0)
+
+    # ---- cascode-base bypass: a 2 x 2 block of units on each side of the CB pair, top-plate
+    # feeds toward the pair; XCB from the base strips on Metal2 to a TopMetal1 riser at each
+    # end of the pair, over the inner feeds, and across the inner plates to the outer feeds
+    f_cx = s_cx + 11.2
+    y_cx = 4.5
+    for sgn, turn in ((-1, M90), (1, R0)):
+        edge = 22.8                                  # inner rings' side toward the pair
+        xa, xb = sorted((sgn * 23.0, sgn * 20.6))
+        XCB.box("M2", "TM1", xa, 4.1, xb, 7.4)
+        xc_, xd_ = sorted((sgn * 22.4, sgn * 20.6))
+        XCB.box("M1", "M1", xc_, 5.0, xd_, 7.4)     # Metal1 0.4 um off the ring
+        units = []
+        for row in range(2):
+            yb = y_cx + row * (f_cx + 0.8)
+            inner = mim("XCX", turn, sgn * edge if sgn > 0 else -edge - f_cx, yb)
+            outer = mim("XCX", turn, sgn * (edge + f_cx + 0.8) if sgn > 0 else
+                        -edge - 2 * f_cx - 0.8, yb)
+            units.append((inner, outer))
+            ym = (inner["plate"].bottom + inner["plate"].top) / 2
+            if sgn < 0:
+                XCB.box("TM1", "TM1", outer["plate"].right - 1.0, ym - 2.0,
+                        inner["plate"].left + 1.0, ym + 2.0)
+            else:
+                XCB.box("TM1", "TM1", inner["plate"].right - 1.0, ym - 2.0,
+                        outer["plate"].left + 1.0, ym + 2.0)
+        XCB.box("TM1", "TM1", xa, 5.0, xb, units[1][0]["plate"].top)
+        if sgn < 0:
+            cx_left = units[1][1]       # upper outer unit of the left block: feeds the bias corner
+    y_cx_top = y_cx + 2 * f_cx + 0.8
+
+    # the two sides' XCB joined under the CB pair by one Metal2 strap, 0.8 um below the
+    # pair's outline and 0.6 um above the mid-node bus
+    XCB.box("M2", "M2", -23.0, 4.1, 23.0, 4.9)
+
+    # ---- VCCA RF units: the first right at the load's top, three in a row above it
+    f_cv = s_cv + 11.2
+    cv1 = mim("XCV", R90, -f_cv / 2, y_v)
+    y_row = max(y_cx_top, y_v + f_cv) + 0.8
+    cv4 = mim("XCV", R90, -f_cv / 2, y_row)
+    cv2 = mim("XCV", M90, -f_cv / 2 - 0.8 - f_cv, y_row)
+    cv3 = mim("XCV", R0, f_cv / 2 + 0.8, y_row)
+    VCCA.box("TM1", "TM1", -3.0, cv1["plate"].top - 1.0, 3.0, cv4["plate"].bottom + 1.0)
+    ym = (cv4["plate"].bottom + cv4["plate"].top) / 2
+    VCCA.box("TM1", "TM1", cv2["plate"].right - 1.0, ym - 3.0, cv4["plate"].left + 1.0, ym + 3.0)
+    VCCA.box("TM1", "TM1", cv4["plate"].right - 1.0, ym - 3.0, cv3["plate"].left + 1.0, ym + 3.0)
+
+    # ---- damped bulk branch on top: XRD from the row's centre unit to the 2 x 2 bulk block
+    l_rd, w_rd = size["XRD"]["l"], size["XRD"]["w"]
+    y_rd = cv4["ring"].top + 4.0
+    res("XRD", R0, -w_rd / 2 - 0.2, y_rd - 0.61)
+    xa, xb = -w_rd / 2 + 0.02, w_rd / 2 - 0.02
+    VCCA.box("TM1", "TM1", -3.0, cv4["plate"].top - 1.0, 3.0, y_rd - 0.9)
+    VCCA.box("M1", "M1", xa, y_rd - 3.5, xb, y_rd - 0.13)
+    VCCA.box("M2", "M5", xa, y_rd - 3.5, xb, y_rd - 0.3)
+    VCCA.box("TM1", "TM1", xa, y_rd - 3.5, xb, y_rd - 0.9)
+    VD.box("M1", "M1", xa, y_rd + l_rd + 0.13, xb, y_rd + l_rd + 3.5)
+    VD.box("M2", "M5", xa, y_rd + l_rd + 0.3, xb, y_rd + l_rd + 3.5)
+    f_cd = s_cd + 11.2
+    y_cd = y_rd + l_rd + 4.1
+    for row in range(2):
+        yb = y_cd + row * (f_cd + 0.8)
+        lo = mim("XCD", R90, -f_cd - 0.4, yb)
+        ro = mim("XCD", R90, 0.4, yb)
+        if row == 0:
+            VD.box("TM1", "TM1", lo["plate"].left + 2.0, y_rd + l_rd + 0.9,
+                   ro["plate"].right - 2.0, yb + 1.0)
+        else:
+            for u, d in ((lo, low[0]), (ro, low[1])):
+                cxm = (u["plate"].left + u["plate"].right) / 2
+                VD.box("TM1", "TM1", cxm - 4.0, d["plate"].top - 1.0, cxm + 4.0, yb + 1.0)
+        low = (lo, ro)
+
+    # ---- cascode-base bias in the left corner: XR3, XR1, XR2 standing on three rows (VCCA
+    # Metal4 + TopMetal1 from the row's left unit, XCB Metal3 from the bypass block below,
+    # Y Metal2), XQD under the rows
+    y_t = (cv2["plate"].bottom + cv2["plate"].top) / 2 + 1.8    # the resistors' bottom ends
+    x_e = cv2["ring"].left - 0.8                                 # the corner's right side
+    t2, b2 = res("XR2", R0, x_e - 0.2 - 2.58, y_t - 0.61)
+    t1, b1 = res("XR1", R0, b2.left - 1.0 - 2.58, y_t - 0.61)
+    t3, b3 = res("XR3", R0, b1.left - 1.0 - 4.94, y_t - 0.61)
+    t1, t2, t3 = (sorted(t, key=lambda q: q.left) for t in (t1, t2, t3))
+
+    def down(n, t, y):                  # a terminal's Metal1 down to a row
+        n.box("M1", "M1", t.left, y, t.right, t.top)
+
+    down(VCCA, t3[1], y_t - 3.0)
+    down(VCCA, t1[0], y_t - 3.0)
+    for t in (t3[1], t1[0]):
+        VCCA.box("M2", "M3", t.left, y_t - 3.0, t.right, y_t - 0.6)
+    VCCA.box("M4", "M4", t3[1].left, y_t - 3.0, x_e, y_t - 0.6)
+    VCCA.box("M5", "M5", b1.left - 0.2, y_t - 3.0, x_e, y_t - 0.6)
+    VCCA.box("TM1", "TM1", b1.left - 0.2, y_t - 3.0, cv2["plate"].left + 1.0, y_t - 0.6)
+    down(XCB, t3[0], y_t - 6.0)
+    XCB.box("M2", "M3", t3[0].left, y_t - 6.0, t3[0].right, y_t - 3.6)
+    x_xr = (cx_left["plate"].left + 0.1, cx_left["plate"].left + 3.1)    # XCB riser
+    XCB.box("M3", "TM1", x_xr[0], y_t - 6.0, x_xr[1], y_t - 3.6)
+    XCB.box("TM1", "TM1", x_xr[0], cx_left["plate"].top - 1.0, x_xr[1], y_t - 3.6)
+    down(Y, t1[1], y_t - 7.6)
+    down(Y, t2[0], y_t - 7.6)
+    GND.box("M1", "M1", t2[1].left, y_t - 9.0, t2[1].right, t2[1].top)
+    # XQD under the rows, left of the riser: collector and base strips joined by Metal1 on
+    # its left side (XCB, up to the XCB row), emitter bar out to the right and up (Y)
+    xq, yq = x_xr[0] - 4.0, y_cx_top + 0.5 + 3.33 + 1.0
+    bjt("XQD", xq, yq)
+    XCB.box("M1", "M1", xq - 2.5, yq - 1.26, xq - 0.9, yq + 1.25)
+    XCB.box("M1", "M1", xq - 2.5, yq - 1.26, xq - 0.975, yq - 1.02)
+    XCB.box("M1", "M1", xq - 2.5, yq + 1.01, xq - 0.925, yq + 1.25)
+    XCB.box("M1", "M1", xq - 2.5, yq, xq - 0.9, y_t - 3.6)
+    XCB.box("M2", "M3", xq - 2.5, y_t - 6.0, xq - 0.9, y_t - 3.6)
+    XCB.box("M3", "M3", xq - 2.5, y_t - 6.0, t3[0].right, y_t - 3.6)
+    Y.box("M2", "M2", xq - 0.925, yq - 0.785, xq + 4.6, yq + 0.77)
+    Y.box("M2", "M2", xq + 3.6, yq - 0.785, xq + 4.6, y_t - 6.6)
+    Y.box("M2", "M2", xq + 3.6, y_t - 7.6, t2[0].right, y_t - 6.6)
+
+    # ---- ground: a Metal1 plane over the whole stage (the guard rings, the resistor and the
+    # bleeder ground taps join it), 0.6 um clear of every other net's Metal1 and 0.4 um of every
+    # device, holed every 20 um (no Metal1 wider than the 30 um slit rule)
+    area = pya.Region(top.bbox())
+    other = pya.Region()
+    for n, w in net.items():
+        if w is not GND:
+            other += w.metal["M1"]
+    plane = area - keep - other.sized(round(0.6 / dbu))
+    plane = plane.sized(round(-0.4 / dbu)).sized(round(0.4 / dbu))    # no slivers
+    plane = plane.merged().interacting(GND.metal["M1"])
+    # close the notches between the plane and the rings, then clear the other nets again
+    plane = (plane + GND.metal["M1"]).sized(round(0.2 / dbu)).sized(round(-0.2 / dbu))
+    plane = plane - keep - other.sized(round(0.4 / dbu))
+    holes = pya.Region()
+    bx = top.bbox()
+    step, hole = round(20 / dbu), round(3 / dbu)
+    for x in range(bx.left + step // 2, bx.right, step):
+        for y in range(bx.bottom + step // 2, bx.top, step):
+            holes.insert(pya.Box(x, y, x + hole, y + hole))
+    plane -= holes.inside(plane.sized(round(-2.0 / dbu)))
+    GND.region("M1", "M1", plane)
+
+    for n in net.values():
+        n.draw()
+    # ports, on metal in the top cell
+    B.port("TM1", 0.0, -4.1)
+    E.port("TM1", 0.0, y_e)
+    OUT.port("TM1", 0.0, y_cb + 3.8)
+    VB1.port("M2", x_r + 0.5, -0.5, 0.6)
+    VCCA.port("TM1", 0.0, ym)
+    GND.port("M1", cx_left["ring"].left + 1.0, cx_left["ring"].bottom + 5.0)
+    # names (labels, no pins) for the emitter nodes, as the schematic's EI1-EI4, left to right:
+    # the extraction then keeps them, and the benches probe them as on the schematic
+    for k, x in enumerate(xcs):
+        top.shapes(ly.layer(METALS["TM1"], TEXT)).insert(pya.DText(f"EI{k + 1}", x, -3.0))
+    return top
+
+
+CELLS = {"esd_half": esd_half, "stage1": stage1}
 
 
 def main(names):
