@@ -216,6 +216,9 @@ def stage1(ly):
     def um(v):
         return f"{v:g}u"
 
+    def grid(v):                        # the kit's 5 nm drawing grid
+        return round(v / 0.005) * 0.005
+
     def res(name, turn, left=None, bottom=None, top_=None):
         """One rppd of the table, its (turned) outline's lower-left (or top) at the point given.
         Returns its two Metal1 terminals and its outline."""
@@ -224,7 +227,7 @@ def stage1(ly):
         bb = ly.create_cell("rppd", "SG13_dev", params).dbbox().transformed(
             pya.DCplxTrans(pya.DTrans(turn, pya.DVector())))
         y = bottom - bb.bottom if top_ is None else top_ - bb.top
-        pins = place(top, "rppd", params, left - bb.left, y, turn)
+        pins = place(top, "rppd", params, grid(left - bb.left), grid(y), turn)
         box = pins["cell"].dbbox().transformed(pins["trans"])
         keep.insert(box.enlarged(0.4, 0.4).to_itype(dbu))
         return pins["M1"], box
@@ -237,7 +240,7 @@ def stage1(ly):
         rot = pya.DCplxTrans(pya.DTrans(turn, pya.DVector()))
         rb = pya.DBox(-5.6, -5.6, s + 5.6, s + 5.6).transformed(rot)
         pins = place(top, "rfcmim", {"w": um(s), "l": um(size[name]["l"])},
-                     left - rb.left, bottom - rb.bottom, turn)
+                     grid(left - rb.left), grid(bottom - rb.bottom), turn)
         t = pins["trans"]
         m = {"ring": pya.DBox(-5.6, -5.6, s + 5.6, s + 5.6).transformed(t),
              "mim": pya.DBox(0, 0, s, s).transformed(t),
@@ -293,20 +296,20 @@ def stage1(ly):
         oy = rb - 2.23
         for j in range(3):
             res("XRE", R180, x + 0.5 + 1.9 * j, top_=oy + 0.61)
-        E.box("M1", "M1", x + 0.72, oy + 0.13, x + 5.48, rb - 0.4)
-        E.box("M2", "M5", x + 0.72, oy + 0.3, x + 5.48, rb - 0.4)
+        E.box("M1", "M1", x + 0.72, oy + 0.13, x + 5.48, oy + 1.2)
+        E.box("M2", "M5", x + 0.72, oy + 0.3, x + 5.48, oy + 1.2)
         E.box("M5", "M5", x + 0.72, oy + 0.3, x + 5.48, rb + 0.5)
         ye = oy - l_re
-        ei.box("M1", "M1", x + 0.72, ye - 2.8, x + 5.48, ye - 0.13)
-        ei.box("M2", "M4", x + 0.72, ye - 2.8, x + 5.48, ye - 0.3)
+        ei.box("M1", "M1", x + 0.72, ye - 1.2, x + 5.48, ye - 0.13)
+        ei.box("M2", "M4", x + 0.72, ye - 1.2, x + 5.48, ye - 0.3)
         ei.box("M5", "TM1", x + 0.72, ye - 2.8, x + 3.2, ye - 0.3)
         ei.box("TM1", "TM1", x + 0.72, ye - 2.8, x + 3.2, m["plate"].bottom + 1.0)
 
-    # ---- emitter node (E): the four C_E bottom plates joined side by side by 3 um Metal5
+    # ---- emitter node (E): the four C_E bottom plates joined side by side by 2 um Metal5
     # bridges across the guard rings at mid-height; the port (TopMetal1 pad) on the centre one
     y_e = (plates[0][2]["mim"].bottom + plates[0][2]["mim"].top) / 2
     for (_, r, _), (l, _, _) in zip(plates, plates[1:]):
-        E.box("M5", "M5", r - 1.0, y_e - 1.5, l + 1.0, y_e + 1.5)
+        E.box("M5", "M5", r - 1.0, y_e - 1.0, l + 1.0, y_e + 1.0)
     E.box("M5", "TM1", -1.2, y_e - 1.2, 1.2, y_e + 1.2)
 
     # ---- base bus (B, Metal4, 1 um) under the devices, from the first base to the last; the
@@ -406,32 +409,6 @@ def stage1(ly):
     VCCA.box("TM1", "TM1", cv2["plate"].right - 1.0, ym - 3.0, cv4["plate"].left + 1.0, ym + 3.0)
     VCCA.box("TM1", "TM1", cv4["plate"].right - 1.0, ym - 3.0, cv3["plate"].left + 1.0, ym + 3.0)
 
-    # ---- damped bulk branch on top: XRD from the row's centre unit to the 2 x 2 bulk block
-    l_rd, w_rd = size["XRD"]["l"], size["XRD"]["w"]
-    y_rd = cv4["ring"].top + 4.0
-    res("XRD", R0, -w_rd / 2 - 0.2, y_rd - 0.61)
-    xa, xb = -w_rd / 2 + 0.02, w_rd / 2 - 0.02
-    VCCA.box("TM1", "TM1", -3.0, cv4["plate"].top - 1.0, 3.0, y_rd - 0.9)
-    VCCA.box("M1", "M1", xa, y_rd - 3.5, xb, y_rd - 0.13)
-    VCCA.box("M2", "M5", xa, y_rd - 3.5, xb, y_rd - 0.3)
-    VCCA.box("TM1", "TM1", xa, y_rd - 3.5, xb, y_rd - 0.9)
-    VD.box("M1", "M1", xa, y_rd + l_rd + 0.13, xb, y_rd + l_rd + 3.5)
-    VD.box("M2", "M5", xa, y_rd + l_rd + 0.3, xb, y_rd + l_rd + 3.5)
-    f_cd = s_cd + 11.2
-    y_cd = y_rd + l_rd + 4.1
-    for row in range(2):
-        yb = y_cd + row * (f_cd + 0.8)
-        lo = mim("XCD", R90, -f_cd - 0.4, yb)
-        ro = mim("XCD", R90, 0.4, yb)
-        if row == 0:
-            VD.box("TM1", "TM1", lo["plate"].left + 2.0, y_rd + l_rd + 0.9,
-                   ro["plate"].right - 2.0, yb + 1.0)
-        else:
-            for u, d in ((lo, low[0]), (ro, low[1])):
-                cxm = (u["plate"].left + u["plate"].right) / 2
-                VD.box("TM1", "TM1", cxm - 4.0, d["plate"].top - 1.0, cxm + 4.0, yb + 1.0)
-        low = (lo, ro)
-
     # ---- cascode-base bias in the left corner: XR3, XR1, XR2 standing on three rows (VCCA
     # Metal4 + TopMetal1 from the row's left unit, XCB Metal3 from the bypass block below,
     # Y Metal2), XQD under the rows
@@ -450,11 +427,15 @@ def stage1(ly):
     for t in (t3[1], t1[0]):
         VCCA.box("M2", "M3", t.left, y_t - 3.0, t.right, y_t - 0.6)
     VCCA.box("M4", "M4", t3[1].left, y_t - 3.0, x_e, y_t - 0.6)
-    VCCA.box("M5", "M5", b1.left - 0.2, y_t - 3.0, x_e, y_t - 0.6)
-    VCCA.box("TM1", "TM1", b1.left - 0.2, y_t - 3.0, cv2["plate"].left + 1.0, y_t - 0.6)
+    VCCA.box("M5", "TM1", x_e - 2.4, y_t - 3.0, x_e, y_t - 0.6)       # TopMetal1 lands here
+    VCCA.box("TM1", "TM1", x_e - 2.4, y_t - 3.0, cv2["plate"].left + 1.0, y_t - 0.6)
     down(XCB, t3[0], y_t - 6.0)
     XCB.box("M2", "M3", t3[0].left, y_t - 6.0, t3[0].right, y_t - 3.6)
-    x_xr = (cx_left["plate"].left + 0.1, cx_left["plate"].left + 3.1)    # XCB riser
+    # XCB riser: TopMetal1 up from the bypass block's upper outer plate, 1.64 um or more left of
+    # VCCA's TopMetal1 landing
+    x_xr = (cx_left["plate"].left + 0.5, cx_left["plate"].left + 3.5)
+    if x_xr[1] > x_e - 2.4 - 1.7:
+        sys.exit("layout/core.py: stage1: the XCB riser meets VCCA in the bias corner")
     XCB.box("M3", "TM1", x_xr[0], y_t - 6.0, x_xr[1], y_t - 3.6)
     XCB.box("TM1", "TM1", x_xr[0], cx_left["plate"].top - 1.0, x_xr[1], y_t - 3.6)
     down(Y, t1[1], y_t - 7.6)
@@ -469,10 +450,36 @@ def stage1(ly):
     XCB.box("M1", "M1", xq - 2.5, yq + 1.01, xq - 0.925, yq + 1.25)
     XCB.box("M1", "M1", xq - 2.5, yq, xq - 0.9, y_t - 3.6)
     XCB.box("M2", "M3", xq - 2.5, y_t - 6.0, xq - 0.9, y_t - 3.6)
-    XCB.box("M3", "M3", xq - 2.5, y_t - 6.0, t3[0].right, y_t - 3.6)
+    XCB.box("M3", "M3", xq - 2.5, y_t - 6.0, max(t3[0].right, x_xr[1]), y_t - 3.6)
     Y.box("M2", "M2", xq - 0.925, yq - 0.785, xq + 4.6, yq + 0.77)
     Y.box("M2", "M2", xq + 3.6, yq - 0.785, xq + 4.6, y_t - 6.6)
     Y.box("M2", "M2", xq + 3.6, y_t - 7.6, t2[0].right, y_t - 6.6)
+
+    # ---- damped bulk branch on top: XRD from the row's centre unit to the 2 x 2 bulk block
+    l_rd, w_rd = size["XRD"]["l"], size["XRD"]["w"]
+    y_rd = cv4["ring"].top + 4.0
+    res("XRD", R0, -w_rd / 2 - 0.2, y_rd - 0.61)
+    xa, xb = -w_rd / 2 + 0.02, w_rd / 2 - 0.02
+    VCCA.box("TM1", "TM1", -3.0, cv4["plate"].top - 1.0, 3.0, y_rd - 0.9)
+    VCCA.box("M1", "M1", xa, y_rd - 3.5, xb, y_rd - 0.13)
+    VCCA.box("M2", "M5", xa, y_rd - 3.5, xb, y_rd - 0.3)
+    VCCA.box("TM1", "TM1", xa, y_rd - 3.5, xb, y_rd - 0.9)
+    VD.box("M1", "M1", xa, y_rd + l_rd + 0.13, xb, y_rd + l_rd + 3.5)
+    VD.box("M2", "M5", xa, y_rd + l_rd + 0.3, xb, y_rd + l_rd + 3.5)
+    f_cd = s_cd + 11.2
+    y_cd = max(y_rd + l_rd + 4.1, max(b.top for b in (b1, b2, b3)) + 1.0)   # above the corner
+    for row in range(2):
+        yb = y_cd + row * (f_cd + 0.8)
+        lo = mim("XCD", R90, -f_cd - 0.4, yb)
+        ro = mim("XCD", R90, 0.4, yb)
+        if row == 0:
+            VD.box("TM1", "TM1", lo["plate"].left + 2.0, y_rd + l_rd + 0.9,
+                   ro["plate"].right - 2.0, yb + 1.0)
+        else:
+            for u, d in ((lo, low[0]), (ro, low[1])):
+                cxm = (u["plate"].left + u["plate"].right) / 2
+                VD.box("TM1", "TM1", cxm - 4.0, d["plate"].top - 1.0, cxm + 4.0, yb + 1.0)
+        low = (lo, ro)
 
     # ---- ground: a Metal1 plane over the whole stage (the guard rings, the resistor and the
     # bleeder ground taps join it), 0.6 um clear of every other net's Metal1 and 0.4 um of every
@@ -497,15 +504,17 @@ def stage1(ly):
     plane -= holes.inside(plane.sized(round(-2.0 / dbu)))
     GND.region("M1", "M1", plane)
 
-    for n in net.values():
+    for n in net.values():              # every drawn edge on the 5 nm grid, then vias and metal
+        for m in ORDER:
+            n.metal[m] = n.metal[m].snapped(5, 5)
         n.draw()
     # ports, on metal in the top cell
     B.port("TM1", 0.0, -4.1)
-    E.port("TM1", 0.0, y_e)
+    E.port("TM1", 0.0, grid(y_e))
     OUT.port("TM1", 0.0, y_cb + 3.8)
     VB1.port("M2", x_r + 0.5, -0.5, 0.6)
-    VCCA.port("TM1", 0.0, ym)
-    GND.port("M1", cx_left["ring"].left + 1.0, cx_left["ring"].bottom + 5.0)
+    VCCA.port("TM1", 0.0, grid(ym))
+    GND.port("M1", grid(cx_left["ring"].left + 1.0), grid(cx_left["ring"].bottom + 5.0))
     # names (labels, no pins) for the emitter nodes, as the schematic's EI1-EI4, left to right:
     # the extraction then keeps them, and the benches probe them as on the schematic
     for k, x in enumerate(xcs):

@@ -13,3 +13,4 @@ layout:
 # the small picture in docs/ (committed; redraw after a layout change)
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/gds/esd_half.gds -rd png=docs/layout_esd_half.png
+	klayout -zz -r layout/png.py -rd gds=build/gds/stage1.gds -rd png=docs/layout_stage1.png
