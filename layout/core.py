@@ -164,14 +164,17 @@ def stage1(ly):
     and the VCCA decoupling (RF units and the damped bulk branch). Its inductors are not here:
     B, E and OUT are their ports (TopMetal1 landing pads), VB1 the bias line's.
 
-    Floor plan, bottom up: the emitter tree (E); one column per CE instance (its R_E units, its
-    C_E unit, the device) repeated four times at one pitch; the base tree (B) between the C_E
-    row and the devices; the mid-node bus (MID) over the collectors; the CB pair at the centre
-    with the cascode-base bypass units on both sides; the load above the CB collectors; the
-    VCCA units above the load's top; the bulk branch on top; the cascode-base bias in the left
-    corner. RF wiring is on Metal4/Metal5 and narrow: Magic's fringe capacitance (27-37 aF/um
-    an edge on every metal) outweighs the area term, so a narrow Metal5 line is cheaper than a
-    TopMetal1 one; TopMetal1 carries only the emitter drops, the ports and the AC-grounded nets.
+    Floor plan, bottom up: one column per CE instance (its R_E units, its C_E unit, the device),
+    the same column four times at one pitch, the C_E bottom plates (E) joined plate to plate;
+    the base bus (B) between the C_E row and the devices, fed at its centre; the mid-node bus
+    (MID) over the collectors; the CB pair at the centre with the cascode-base bypass units on
+    both sides; the load right above the CB collectors; the VCCA units from the load's top up;
+    the damped bulk branch on top; the cascode-base bias in the left corner; a Metal1 ground
+    plane under all of it. RF wiring is on Metal4/Metal5 and narrow: Magic's fringe capacitance
+    (27-37 aF/um an edge on every metal) outweighs the area term, so a narrow Metal5 line costs
+    less than a TopMetal1 one; TopMetal1 carries the emitter drops, the ports' landing pads and
+    the AC-grounded nets. Extracted wiring (signoff extract, each net's sum to every other
+    node): B 16.1, E 36.3, MID 23.8, OUT 13.7 fF (docs/design-notes.md, stage one layout).
     """
     # ---- every device size (um): name -> PCell parameters. cells/stage1.spice holds the same
     # values (bent resistors as the PCell's l and b); change both together.
@@ -180,7 +183,7 @@ def stage1(ly):
         "XQC": {"Nx": 8},                         # XQC, XQC2: common-base pair
         "XQD": {"Nx": 1},                         # cascode-base diode
         "XRB": {"w": 0.5, "l": 15.48},            # XRB1-XRB3: RB_U base-feed unit, 8 kohm (*)
-        "XRE": {"w": 1.0, "l": 1.285},            # XRE1A-XRE4C: RE_U emitter unit, 400 ohm, 3 a CE (*)
+        "XRE": {"w": 1.0, "l": 1.285},            # XRE1A-XRE4C: RE_U, 400 ohm, 3 a CE (*)
         "XCE": {"w": 11.68, "l": 11.68},          # XCE1-XCE4: C_E, one RF MIM a CE
         "XR1": {"w": 1.0, "l": 20.365, "b": 1},   # divider top, 10.8 kohm
         "XR2": {"w": 1.0, "l": 14.5, "b": 1},     # divider bottom, 7.8 kohm
@@ -364,8 +367,9 @@ def stage1(ly):
     VCCA.box("TM1", "TM1", -3.98, y_rl + l_rl + 0.3, 3.98, y_v + 1.0)
 
     # ---- cascode-base bypass: a 2 x 2 block of units on each side of the CB pair, top-plate
-    # feeds toward the pair; XCB from the base strips on Metal2 to a TopMetal1 riser at each
-    # end of the pair, over the inner feeds, and across the inner plates to the outer feeds
+    # feeds toward the pair; XCB from each base strip's outer end (the Metal1 tab above) up a
+    # stack to a TopMetal1 riser over the inner feeds, and across the inner plates to the
+    # outer feeds
     f_cx = s_cx + 11.2
     y_cx = 4.5
     for sgn, turn in ((-1, M90), (1, R0)):
@@ -444,6 +448,8 @@ def stage1(ly):
     # XQD under the rows, left of the riser: collector and base strips joined by Metal1 on
     # its left side (XCB, up to the XCB row), emitter bar out to the right and up (Y)
     xq, yq = x_xr[0] - 4.0, y_cx_top + 0.5 + 3.33 + 1.0
+    if yq + 3.78 > y_t - 8.1:
+        sys.exit("layout/core.py: stage1: no room for XQD under the bias corner's rows")
     bjt("XQD", xq, yq)
     XCB.box("M1", "M1", xq - 2.5, yq - 1.26, xq - 0.9, yq + 1.25)
     XCB.box("M1", "M1", xq - 2.5, yq - 1.26, xq - 0.975, yq - 1.02)

@@ -251,3 +251,62 @@ were decks outside the repository at tt through `signoff sim`; benches are named
    went to 12 emitters and stage two to 16 for stage two's output swing, and K became 145.35
    from the measured 0.535 mA of standby current (Logic and loop, item 5). The R_E x Nx and
    R_B x emitters rules held, so the replica ratio needed no change.
+
+## Stage one layout
+
+Design failures met while drawing `stage1` (layout/core.py, `stage1()`), each with its cause
+and fix. Checks are `signoff run signoff/stage1.toml --only drc,lvs,pex`; capacitances are the
+Cw lines of `signoff extract` (extracted), each net's sum to every other node; RF figures are
+`signoff sim signoff/okadualband.toml BENCH --corner tt --samples 0`, extracted unless marked.
+
+1. **Contacts off the kit's 5 nm grid (DRC, cont/gatpoly Offgrid, 72 each).** Cause: the unit
+   resistors' schematic lengths, RE_U 1.284 um and RB_U 15.478 um, are not multiples of 5 nm,
+   and the rppd PCell places its contacts from l. Fix: drawn at the nearest grid point, 1.285
+   and 15.48 um (0.078 % and 0.013 % longer; LVS compares sizes within 1 %); the schematic keeps
+   the units' values. Every computed place and wiring edge is also snapped to the 5 nm grid: a
+   C_E of 0.7 x its side (a scratch variant) put places 2.5 nm off the grid.
+2. **SalBlock space (Sal.b, 8 errors).** Cause: the three R_E units of a column at 1.8 um pitch
+   leave 0.40 um between their SalBlocks; the rule is 0.42. Fix: 1.9 um pitch.
+3. **B, E, OUT and VCCA shorted together (LVS), Metal2-Metal5 width and space errors.** Cause:
+   one XCB via stack was written with its coordinates in the wrong argument order (`x1, x2,
+   y1, y2` into `box(lo, hi, x1, y1, x2, y2)`), a rectangle on Metal2-TopMetal1 across the core.
+   Fix: the call's arguments; the same slip in a later Metal1 piece was found by reading.
+4. **VCCA "lacks 2 rppd ends" (LVS).** Cause: in the bias corner VCCA was drawn on Metal4 and
+   TopMetal1 only; `Net.draw` puts vias only between neighbouring metals, so no TopVia1 or Via4
+   was placed and XR1 and XR3 hung on their own net. Fix: Metal5 under the TopMetal1 landing.
+5. **The emitter nodes lost their names in the extraction.** Seen: the extracted netlist named
+   them `emitter`, `emitter_`, ... (signoff's mend of Magic's npn13G2 emitter), so vce's probes
+   v(xdut.ei1)-v(xdut.ei4) would not resolve. Fix: a text label (no pin) EI1-EI4 on each
+   column's emitter drop; the nets and the CE devices then keep the schematic's names.
+6. **Two XCB nets (LVS) after the XCB strap under the CB pair was removed.** Cause: with XCB
+   taken at the pair's outer ends only, the left and right bypass blocks were joined by nothing.
+   Fix: one Metal2 strap under the pair, 0.8 um below its outline and 0.6 um above the MID bus.
+7. **Metal1 notch of 0.1 um (M1.b) between the ground plane and a guard ring.** Cause: the
+   plane is the stage minus the other nets' Metal1 grown by 0.6 um, which stopped 0.1 um short
+   of a ring corner. Fix: the plane is closed together with the rings (grow and shrink by
+   0.2 um), then cleared of the other nets again.
+8. **The drawing did not survive the re-tune's growth (DRC of a scratch variant with every MIM
+   1.4 x its side and every resistor 1.3 x its length).** Cause: the bulk block grew over the
+   bias corner (Sal.e), and the XCB riser met VCCA's TopMetal1 in the corner (TM1.b). Fix: the
+   bulk block sits above the corner's resistors, VCCA's TopMetal1 lands at the corner's right
+   side only, and the script stops if the riser and that landing come closer than 1.7 um.
+   The variants at 1.4 x / 1.3 x, 1.17 x / 1.15 x and 0.7 x / 0.7 x pass DRC and LVS (scratch
+   copies of the table and of cells/stage1.spice); the RB_U and RE_U units were not grown.
+9. **Wiring capacitance about five times the estimates, and the extracted stage misses the
+   60 GHz rows at tt (open).** First drawing (binary trees for B and E on Metal4/Metal5, 3 um
+   Metal1 taps): B 20.1, E 44.4, MID 27.0, OUT 15.5 fF against 3 fF estimated each; sparam at
+   tt gain_60 6.37 dB, s11_60 -6.72 dB, against 10.10 dB and -9.86 dB with the schematic stage
+   (no wire loads). Cause: Magic's fringe term (27-37 aF/um an edge on every metal) makes every
+   line cost ~60 aF/um whatever its metal, and the row of four columns is 85 um wide because
+   C_E's place (with room for 1.4 x its side) sets the pitch; the trees doubled the length.
+   Scratch runs of the schematic with the extracted capacitors added showed the E-to-GND part
+   the main cause: 25 fF on E alone cost 1.56 dB of gain_60, all of them 3.07 dB; 12 fF on B
+   cost 0.6 dB; MID's 20 fF nothing; 10 fF on OUT raised gain_60. Fix (second drawing): E made
+   of the four C_E bottom plates joined plate to plate by 2 um Metal5 bridges (no tree), a
+   straight base bus fed at its centre, 1 um Metal1 taps, the R_E units turned under each C_E,
+   XCB taken at the CB pair's ends: B 16.1, E 36.3, MID 23.8, OUT 13.7 fF; gain_60 6.88 dB,
+   s11_60 -6.97 dB, NF_60 8.39 dB (5.46 dB with the schematic stage). Still open: of E's
+   24.3 fF to GND about 12.8 fF are the four C_E units' own bottom plates (3.2 fF each in
+   Magic's extraction of the bare PCell, which the kit's cap_rfcmim model also carries as Cox,
+   so the extracted netlist counts it twice); the rest is the bridges, the R_E taps and the
+   port pad. The stage's match (Le and the ladder) must be re-tuned on the extracted stage.
