@@ -31,7 +31,7 @@ XRE4A EI4 E GND rppd w=1e-6 l=0.765e-6
 XRE4B EI4 E GND rppd w=1e-6 l=0.765e-6
 * C_E: RF MIM across each R_E (bottom plate at E): at 60 GHz the degeneration is Le, not R_E;
 *     small plates (DR-11: each plate's substrate part and inductance load E), a partial bypass at 24 GHz
-XCE1 EI1 E GND cap_rfcmim w=1.168e-05 l=1.168e-05      ; 0.6 pF
+XCE1 EI1 E GND cap_rfcmim w=1.168e-05 l=1.168e-05      ; ~0.2 pF
 XCE2 EI2 E GND cap_rfcmim w=1.168e-05 l=1.168e-05
 XCE3 EI3 E GND cap_rfcmim w=1.168e-05 l=1.168e-05
 XCE4 EI4 E GND cap_rfcmim w=1.168e-05 l=1.168e-05
@@ -43,9 +43,9 @@ XQC2 OUT XCB MID GND npn13G2 Nx=8
 * --- cascode base: Y = k x VCCA (k = 0.45 at tt with the diode current) plus one V_BE of a
 *     diode-connected npn13G2 at about the bleeder's density, so the idle mid-node (EN low,
 *     no core current) sits near Y and both devices stay below 1.4 V at 2.625 V (DR-3)
-XR1 VCCA Y GND rppd w=1e-6 l=42.0e-6           ; 10.8 kohm, divider top (0.13 mA): Y 25 mV above the first cut's (DR-16)
-XR2 Y GND GND rppd w=1e-6 l=30.27e-6           ; 7.8 kohm, divider bottom: Y = 1.12 V = 0.45 VCCA at tt
-XR3 VCCA XCB GND rppd w=1e-6 l=78.04e-6        ; 20 kohm, 28 uA: ~19 uA in the diode, the rest feeds the CB base
+XR1 VCCA Y GND rppd w=1e-6 l=20.365e-6 b=1     ; 10.8 kohm (drawn bent once, = l 42.0 um straight), divider top (0.13 mA): Y 25 mV above the first cut's (DR-16)
+XR2 Y GND GND rppd w=1e-6 l=14.5e-6 b=1        ; 7.8 kohm (bent once, = l 30.27 um straight), divider bottom: Y = 1.12 V = 0.45 VCCA at tt
+XR3 VCCA XCB GND rppd w=1e-6 l=18.56e-6 b=3     ; 20 kohm (bent three times, = l 78.04 um straight), 28 uA: ~19 uA in the diode, the rest feeds the CB base
 XQD XCB XCB Y GND npn13G2 Nx=1                 ; diode: one V_BE at ~19 uA/emitter (CB idle: 0.11 mA / 16 = 7 uA/emitter)
 * CB base RF ground (DR-15): eight small RF MIM units, not one plate: each 10 um unit has ~13.5 pH
 * (self-resonance ~110 GHz), so the base stays capacitive to 100 GHz (an inductive CB base reads
@@ -59,7 +59,7 @@ XCX6 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 XCX7 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 XCX8 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 * --- permanent bleeder on the mid-node: ~0.11 mA whenever VCCA is up (DR-3)
-XRBL MID GND GND rppd w=1e-6 l=38.89e-6        ; 10 kohm
+XRBL MID GND GND rppd w=1e-6 l=5.425e-6 b=5    ; 10 kohm (bent five times, = l 38.89 um straight)
 * --- load: ~130 ohm to LD, ~0.78 V drop at 6 mA (tuned with the equaliser and the peaking inductor)
 XRL LD OUT GND rppd w=8e-6 l=3.8e-06        ; 126 ohm
 * --- VCCA decoupling beside the load (DR-14): four 20 um RF MIM units hold the load's top at RF

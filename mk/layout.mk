@@ -14,3 +14,4 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/gds/esd_half.gds -rd png=docs/layout_esd_half.png
 	klayout -zz -r layout/png.py -rd gds=build/gds/stage2.gds -rd png=docs/layout_stage2.png
+	klayout -zz -r layout/png.py -rd gds=build/gds/stage1.gds -rd png=docs/layout_stage1.png
