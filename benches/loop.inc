@@ -5,10 +5,10 @@
 *   iref           the current the bench sinks from IREF (A); 0 leaves IREF open
 * and drives RFIN itself (node rfin, through its own 50 ohm).
 
-* K, a constant of the design: the target I_VCCA = K x IREF = 28 emitters x 0.5 mA + the VCCA
+* K, a constant of the design: the target I_VCCA = K x IREF = 20 emitters x 0.75 mA + the VCCA
 * bleeders and cascode-bias dividers (0.543 mA, icore_standby_ma of cal at tt with EN low), over
 * IREF = 100 uA. The posts read it from the deck as it ran (run.sp).
-.param K = 145.43
+.param K = 155.43
 
 .include cells/ladder.spice
 .include cells/lna.spice

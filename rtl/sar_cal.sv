@@ -25,7 +25,7 @@
 `default_nettype none
 
 module sar_cal #(
-    parameter logic [5:0] NOMINAL_CODE = 6'd42  // the calibrated code at typical (cal, tt)
+    parameter logic [5:0] NOMINAL_CODE = 6'd44  // the calibrated code at typical (trim and cal, tt)
 ) (
     input  wire [2:0] in,
     output wire [7:0] out

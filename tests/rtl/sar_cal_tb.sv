@@ -4,7 +4,7 @@
 // the sequence of the contract and prints "failures = N" and "x_outputs = N" at the end.
 `timescale 1ns / 1ps
 module sar_cal_tb;
-    localparam logic [5:0] NOMINAL = 6'd42;
+    localparam logic [5:0] NOMINAL = 6'd44;
     logic clk = 0, en = 0, cmp = 0;
     wire [7:0] out;
     wire [5:0] code = out[5:0];
