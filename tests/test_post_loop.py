@@ -179,7 +179,19 @@ def test_code_done_sat_and_balance():
     assert (f['code'], f['done'], f['sat']) == (41, 1, 0)
     assert f['rfin_dc_v'] == pytest.approx(1e-3, rel=1e-9)
     assert f['rep_balance'] == pytest.approx(REP, rel=1e-9)
-    assert f['core_rep_ratio'] == pytest.approx((I_FINAL - STANDBY) / (20 * IREF * REP), rel=1e-6)
+    assert f['core_rep_ratio'] == pytest.approx((I_FINAL - STANDBY) / (loop_post.RREF_RREP * IREF * REP),
+                                                rel=1e-6)
+
+
+def test_rref_rrep_follows_the_cell():
+    """loop_post's Rref / Rrep is the unit count of bias_dac: Rref = the F units in series, Rrep =
+    the P units in parallel, so the ratio is n_F x n_P."""
+    import re
+    text = (Path(__file__).resolve().parents[1] / 'cells' / 'bias_dac.spice').read_text()
+    n_p = len(re.findall(r'^XRP\d+ VDDL VREP ', text, re.M))
+    n_f = len(re.findall(r'^XRF\d+ ', text, re.M))
+    assert n_p > 0 and n_f > 0
+    assert loop_post.RREF_RREP == n_f * n_p
 
 
 def test_en_never_rises():
