@@ -9,10 +9,10 @@
 .subckt ladder RFIN B VDDL GND
 CPAD RFIN GND 20f                               ; estimated wire load: pad and feed (the kit's bondpad model is empty)
 XESDP RFIN VDDL GND esd_half                    ; protection half at the pad: 20.4 fF of junction
-XLSH RFIN GND ind_q12 L=2.804e-10                    ; Lsh to GND: pad DC at 0 V and ESD path (DR-6); 24 and 60 GHz resonances
-XCB NB RFIN GND cap_rfcmim w=3.885e-05 l=3.885e-05 ; C_B ~1.8 pF RF MIM DC block (pad 0 V, base ~1.05 V), part of the series
+XLSH RFIN GND ind_q12 L=2.115e-10                    ; Lsh to GND: pad DC at 0 V and ESD path (DR-6); 24 and 60 GHz resonances
+XCB NB RFIN GND cap_rfcmim w=6e-05 l=6e-05 ; C_B ~1.8 pF RF MIM DC block (pad 0 V, base ~1.05 V), part of the series
 *                                                branch; bottom plate (and its substrate part) on the pad side, where Lsh is
-XLS NB B ind_q12 L=1.26e-10                         ; Ls: series branch; series resonance between the bands
+XLS NB B ind_q12 L=1.271e-10                         ; Ls: series branch; series resonance between the bands
 XESDB B VDDL GND esd_half                       ; protection half at the base: 20.4 fF of junction
 * estimated wire loads (the ladder is never drawn; TopMetal2 5 um wide, ~0.08 fF/um over substrate):
 CWP RFIN GND 4f                                 ; RFIN: ~50 um from the pad to Lsh's port, the pad half and C_B

@@ -1,12 +1,12 @@
 * lna: stage one + stage two with their inductors (ind_q12, outside the drawn core).
 .subckt lna B RFOUT VB1 VB2 VCCA GND
 XS1 B E OUT1 LD1 VB1 VCCA GND stage1
-XLE E GND ind_q12 L=6.892e-11                        ; Le: Re(Zin) = w_T Le ~ 110 ohm at the base; the ladder steps 50 ohm up to it,
+XLE E GND ind_q12 L=5.111e-11                        ; Le: Re(Zin) = w_T Le ~ 110 ohm at the base; the ladder steps 50 ohm up to it,
 *                                              so the base current at a given input power is lower: stage one P1dB (DR-9)
-XLP OUT1 IN2 ind_q12 L=2.212e-10                    ; Lp: interstage series peaking with C_EQ and stage two's input, lifts 60 GHz (DR-8)
+XLP OUT1 IN2 ind_q12 L=3.005e-10                    ; Lp: interstage series peaking with C_EQ and stage two's input, lifts 60 GHz (DR-8)
 XS2 IN2 RFOUT LD2 VB2 VCCA GND stage2
-XLL1 VCCA LD1 ind_q12 L=385p                   ; stage one's shunt peaking: the load branch rises at 60 GHz (NF and gain at 60 GHz)
-XLL2 VCCA LD2 ind_q12 L=161p                   ; stage two's shunt peaking: the output load rises at 60 GHz (gain at 60 GHz)
+XLL1 VCCA LD1 ind_q12 L=3.122e-10                   ; stage one's shunt peaking: the load branch rises at 60 GHz (NF and gain at 60 GHz)
+XLL2 VCCA LD2 ind_q12 L=8.072e-11                   ; stage two's shunt peaking: the output load rises at 60 GHz (gain at 60 GHz)
 * estimated wire loads on the nets to the inductors' ports (TopMetal1 4 um wide, ~0.1 fF/um):
 CWE E GND 3f                                   ; E: ~30 um from stage one's emitter port to Le
 CWO OUT1 GND 3f                                ; OUT1: ~30 um from stage one's output port to Lp
