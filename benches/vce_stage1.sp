@@ -3,9 +3,11 @@
 * VCCA: the corner's supply through the pin model. The bias line: a copy of bias_dac's master
 * (npn13G2 Nx=1, RE_U emitter unit, 4 x RB_U feed, diode-connected) fed by a DC current swept
 * from 0 to 1.0 mA (the top code with the half unit is ~0.83 mA at tt, 63.5 units), into stage
-* one's tap (3 x TAP_U) and its 2.5 pF line capacitor, as bias_dac drives VB1. Loads as in the
-* amplifier: Le from E to GND; OUT through Lp into the 50 ohm-terminated equaliser port (at DC
-* only the load and Lp matter; stage two's input is MIM-coupled). B: the base half of the ladder.
+* one's tap (2 x TAP_U), as bias_dac drives VB1 (its line capacitor does nothing at DC). Loads as
+* in the amplifier (cells/lna.spice): Le from E to GND; the load's top LD through the shunt-peaking
+* inductor to VCCA; OUT through Lp into the 50 ohm-terminated equaliser port (at DC only the load,
+* its inductor and Lp matter; stage two's input is MIM-coupled). B: fed by the stage's own base
+* feed only (the ladder's protection half there is reverse-biased at DC and is left out).
 * Prints vce_max_v (over every device and the whole sweep) and each device's own highest V_CE.
 .include benches/include/supply_pin.inc
 .include cells/ind_q12.spice
@@ -16,18 +18,18 @@ xpl vddl_s vddl supply_pin
 * bias line: bench copy of bias_dac's master and stage one's tap
 idac vddl bl dc 0
 xqm bl bm em 0 npn13G2 Nx=1
-xrbm1 bl bm1 0 rppd w=0.5u l=15.478u
-xrbm2 bm1 bm2 0 rppd w=0.5u l=15.478u
-xrbm3 bm2 bm3 0 rppd w=0.5u l=15.478u
-xrbm4 bm3 bm 0 rppd w=0.5u l=15.478u
-xrem em 0 0 rppd w=1u l=1.284u
+xrbm1 bl bm1 0 rppd w=0.5u l=15.48u
+xrbm2 bm1 bm2 0 rppd w=0.5u l=15.48u
+xrbm3 bm2 bm3 0 rppd w=0.5u l=15.48u
+xrbm4 bm3 bm 0 rppd w=0.5u l=15.48u
+xrem em 0 0 rppd w=1u l=0.765u
 xrv1a bl vb1 0 rppd w=4u l=0.964u
 xrv1b bl vb1 0 rppd w=4u l=0.964u
-xrv1c bl vb1 0 rppd w=4u l=0.964u
-* the device under test and its loads
-xdut b e out vb1 vcca 0 stage1
-xle e 0 ind_q12 L=76p
-xlp out in2 ind_q12 L=319p
+* the device under test and its loads (inductor values as in cells/lna.spice)
+xdut b e out ld vb1 vcca 0 stage1
+xle e 0 ind_q12 L=68.92p
+xll vcca ld ind_q12 L=385p
+xlp out in2 ind_q12 L=221.2p
 rin2 in2 0 50k
 .control
 save vsa#branch v(vcca) v(b) v(e) v(out) v(xdut.mid) v(xdut.xcb) v(xdut.y) v(xdut.ei1) v(xdut.ei2) v(xdut.ei3) v(xdut.ei4) v(bl)

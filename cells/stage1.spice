@@ -76,11 +76,4 @@ XCD1 VD GND GND cap_rfcmim w=40e-6 l=40e-6     ; 2.4 pF bulk
 XCD2 VD GND GND cap_rfcmim w=40e-6 l=40e-6
 XCD3 VD GND GND cap_rfcmim w=40e-6 l=40e-6
 XCD4 VD GND GND cap_rfcmim w=40e-6 l=40e-6
-* --- estimated wire loads until the layout exists, set by stage two's extraction (its B2 21.6 fF,
-*     MID 23.0 fF, C2 19.9 fF: device strips, Metal5 feeds over the Metal1 ground plane)
-CWB B GND 15f                                  ; B: four bases, the feed and the port
-CWE E GND 10f                                  ; E: four emitter branches (C_E plates' feeds) to the Le port
-CWM MID GND 20f                                ; MID: four CE collectors to the two CB emitters
-CWO OUT GND 15f                                ; OUT: CB collectors, the load and the port
-CWX XCB GND 20f                                ; XCB: CB bases, diode and MIM units
 .ends stage1

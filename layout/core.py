@@ -524,379 +524,514 @@ def stage2(ly):
     return top
 
 
-CELLS = {"esd_half": esd_half, "stage2": stage2}
-def stage1(ly):
-    """Stage one of the LNA (cells/stage1.spice): the cascode npn13G2 stage with its emitter
-    resistors and C_E units, base feed, cascode-base network and bypass, mid-node bleeder, load,
-    and the VCCA decoupling (RF units and the damped bulk branch). Its inductors are not here:
-    B, E and OUT are their ports (TopMetal1 landing pads), VB1 the bias line's.
 
-    Floor plan, bottom up: one column per CE instance (its R_E units, its C_E unit, the device),
-    the same column four times at one pitch, the C_E bottom plates (E) joined plate to plate;
-    the base bus (B) between the C_E row and the devices, fed at its centre; the mid-node bus
-    (MID) over the collectors; the CB pair at the centre with the cascode-base bypass units on
-    both sides; the load right above the CB collectors; the VCCA units from the load's top up;
-    the damped bulk branch on top; the cascode-base bias in the left corner; a Metal1 ground
-    plane under all of it. RF wiring is on Metal4/Metal5 and narrow: Magic's fringe capacitance
-    (27-37 aF/um an edge on every metal) outweighs the area term, so a narrow Metal5 line costs
-    less than a TopMetal1 one; TopMetal1 carries the emitter drops, the ports' landing pads and
-    the AC-grounded nets. Extracted wiring (signoff extract, each net's sum to every other
-    node): B 16.1, E 36.3, MID 23.8, OUT 13.7 fF (docs/design-notes.md, stage one layout).
+
+# ---- stage one (cells/stage1.spice) and its helper ------------------------------------------------
+
+class ViaNet(Net):
+    """A Net whose vias are centred in each overlap of two of its metals (not on a fixed grid), so a
+    0.3 um rppd contact or a 0.44 um npn13G2 strip takes a via without a 1 um pad. Rules (SG13G2):
+    Via1-Via4 0.19 um, 0.29 apart (the in-array rule), 0.05 enclosure by both metals (V*.c1);
+    TopVia1 0.42 um, 0.42 apart, 0.1 in Metal5 (TV1.c) and 0.42 in TopMetal1 (TV1.d). Every edge
+    is snapped to the 5 nm grid first."""
+
+    RULE = {"M1": (19, 0.19, 0.29, 0.05, 0.05), "M2": (29, 0.19, 0.29, 0.05, 0.05),
+            "M3": (49, 0.19, 0.29, 0.05, 0.05), "M4": (66, 0.19, 0.29, 0.05, 0.05),
+            "M5": (125, 0.42, 0.42, 0.1, 0.42)}
+
+    def draw(self):
+        ly = self.top.layout()
+        for m in ORDER:
+            self.metal[m] = self.metal[m].merged().snapped(5, 5)
+        for lower, upper in zip(ORDER, ORDER[1:]):
+            layer, size, space, e_lo, e_hi = self.RULE[lower]
+            fits = (self.metal[lower].sized(-round(e_lo / ly.dbu)) &
+                    self.metal[upper].sized(-round(e_hi / ly.dbu)))
+            s, p = round(size / ly.dbu), round((size + space) / ly.dbu)
+            cuts = pya.Region()
+            for poly in fits.each():
+                if poly.is_box():           # an array centred in the window, on the 5 nm grid
+                    cuts += self.array(poly.bbox(), s, p)
+                    continue
+                box = poly.bbox()           # any other window: a fixed grid, the cuts wholly inside;
+                grid_ = pya.Region()        # failing that, an array in its largest rectangle
+                for x in range(box.left // p * p, box.right + 1, p):
+                    for y in range(box.bottom // p * p, box.top + 1, p):
+                        grid_.insert(pya.Box(x, y, x + s, y + s))
+                inside = grid_.inside(pya.Region(poly))
+                if inside.is_empty():
+                    pieces = [self.array(t.bbox(), s, p) for t in poly.decompose_trapezoids()]
+                    inside = max(pieces, key=lambda r: r.count())
+                cuts += inside
+            self.top.shapes(ly.layer(layer, 0)).insert(cuts)
+        for m in ORDER:
+            self.top.shapes(ly.layer(METALS[m], 0)).insert(self.metal[m])
+
+    @staticmethod
+    def array(box, s, p):
+        """As many cuts of side s at pitch p as fit in box, centred, on the 5 nm grid (database units)."""
+        nx, ny = (box.width() - s) // p + 1, (box.height() - s) // p + 1
+        cuts = pya.Region()
+        if nx < 1 or ny < 1:
+            return cuts
+        x0 = (box.left + (box.width() - (nx - 1) * p - s) // 2 + 4) // 5 * 5
+        y0 = (box.bottom + (box.height() - (ny - 1) * p - s) // 2 + 4) // 5 * 5
+        for i in range(nx):
+            for j in range(ny):
+                cuts.insert(pya.Box(x0 + i * p, y0 + j * p, x0 + i * p + s, y0 + j * p + s))
+        return cuts.inside(pya.Region(box))
+
+
+def stage1(ly):
+    """Stage one of the LNA (cells/stage1.spice): four common-emitter npn13G2 (Nx = 2) with their
+    R_E pairs and C_E units, the base feed, the common-base pair (Nx = 8) with its base bias, bypass
+    and the mid-node bleeder, the load from LD to the collector node, and the VCCA decoupling (RF
+    units and the damped bulk branch). Its inductors are not here: B, E, OUT and LD are their ports
+    (TopMetal1 landing pads); VB1 is the bias line's.
+
+    Floor plan (x = 0 is the signal's axis). The core: the four CE in a tight row at y = 0; the CB
+    pair right above them, each CE collector joined to the CB emitter bar over it by one short
+    Metal2 strap (MID); the load right above the CB pair, its bottom on the collector strips (OUT)
+    and its top (LD) led up on TopMetal1 to the cell's top edge, where the VCCA port sits beside it.
+    B is one Metal1 strap along the four base strips, fed at its centre by the base feed (two RB_U
+    down the gap between the two inner C_E units) and landed there. Under each CE its R_E pair,
+    Metal2 from the emitter onto the pair's top (EI) and a Metal5 stub from its bottom (E) into a
+    C_E bottom plate. The four C_E in one row under the devices, mirrored in pairs so that two
+    bottom-plate feeds meet across each outer gap (E needs only one bridge, at the centre, where
+    its port is); each EI reaches its own C_E top plate by a thin Metal5 line and a short TopMetal1
+    landing. Around the core: the CB bypass units in a 2 x 2 block on each side of the CB pair (the
+    mid-node bleeder between the CE row and the left block), the four VCCA RF units in a row along
+    the top edge, the VCCA spine with the damping resistor and the 2 x 2 bulk block on the right,
+    the cascode-base bias (divider, diode, feed) in the corner under the right bypass block. A
+    Metal1 ground plane fills the rest, kept 3 um from every RF net (B, E, EI1-EI4, MID, OUT, LD).
+    Every place is computed from SIZE: any MIM may grow and any resistor lengthen (checked with
+    C_E 1.4 x its side and R_L 1.3 x its length: DRC and LVS clean).
     """
-    # ---- every device size (um): name -> PCell parameters. cells/stage1.spice holds the same
-    # values (bent resistors as the PCell's l and b); change both together.
-    size = {
-        "XQ": {"Nx": 3},                          # XQ1-XQ4: common-emitter core, 3 emitters each
+    # ---- every device size (um): name -> PCell parameters. cells/stage1.spice holds the same values
+    # (bent resistors as the PCell's l and b); change both together.
+    SIZE = {
+        "XQ": {"Nx": 2},                          # XQ1-XQ4: common-emitter core, 2 emitters each
         "XQC": {"Nx": 8},                         # XQC, XQC2: common-base pair
         "XQD": {"Nx": 1},                         # cascode-base diode
-        "XRB": {"w": 0.5, "l": 15.48},            # XRB1-XRB3: RB_U base-feed unit, 8 kohm (*)
-        "XRE": {"w": 1.0, "l": 1.285},            # XRE1A-XRE4C: RE_U, 400 ohm, 3 a CE (*)
-        "XCE": {"w": 11.68, "l": 11.68},          # XCE1-XCE4: C_E, one RF MIM a CE
+        "XRB": {"w": 0.5, "l": 15.48},            # XRB1, XRB2: RB_U base-feed unit, 8 kohm (*)
+        "XRE": {"w": 1.0, "l": 0.765},            # XRE1A-XRE4B: RE_U, 267 ohm, 2 a CE
+        "XCE": {"w": 11.68},                      # XCE1-XCE4: C_E, one RF MIM a CE (square)
         "XR1": {"w": 1.0, "l": 20.365, "b": 1},   # divider top, 10.8 kohm
         "XR2": {"w": 1.0, "l": 14.5, "b": 1},     # divider bottom, 7.8 kohm
         "XR3": {"w": 1.0, "l": 18.56, "b": 3},    # cascode-base feed, 20 kohm
         "XRBL": {"w": 1.0, "l": 5.425, "b": 5},   # mid-node bleeder, 10 kohm
         "XRL": {"w": 8.0, "l": 3.8},              # load, 126 ohm
-        "XCX": {"w": 10.0, "l": 10.0},            # XCX1-XCX8: cascode-base bypass units
-        "XCV": {"w": 20.0, "l": 20.0},            # XCV1-XCV4: VCCA RF decoupling units
+        "XCX": {"w": 10.0},                       # XCX1-XCX8: cascode-base bypass units
+        "XCV": {"w": 20.0},                       # XCV1-XCV4: VCCA RF decoupling units
         "XRD": {"w": 20.0, "l": 0.63},            # damping resistor of the bulk branch
-        "XCD": {"w": 40.0, "l": 40.0},            # XCD1-XCD4: bulk decoupling
+        "XCD": {"w": 40.0},                       # XCD1-XCD4: bulk decoupling
     }
-    # (*) The units' schematic lengths (15.478, 1.284 um) are off the kit's 5 nm drawing grid
-    # (the PCell then puts contacts off grid, a DRC error); they are drawn on the nearest grid
-    # point, 0.013 % and 0.078 % longer, which LVS accepts (sizes within 1 %).
-    # Room for the re-tune. C_E's place (and so the column pitch and every RF line that spans
-    # the row) is drawn for a side of 16.4 um (1.4 x 11.68), the load's for a length of 5.0 um
-    # (1.3 x 3.8); a larger value stops here. Everything else is placed from its own size.
-    S_CE, L_RL = 16.4, 5.0
-    s_ce, s_cx, s_cv, s_cd = (size[k]["w"] for k in ("XCE", "XCX", "XCV", "XCD"))
-    if s_ce > S_CE or size["XRL"]["l"] > L_RL:
-        sys.exit("layout/core.py: stage1: C_E or the load outgrows its place (S_CE, L_RL)")
+    # (*) RB_U's schematic length elsewhere in the project (15.478 um) is off the kit's 5 nm grid
+    # (the PCell then puts contacts off grid); 15.48 um is drawn and written in cells/stage1.spice.
 
+    R0, R90, R180, M90 = pya.DTrans.R0, pya.DTrans.R90, pya.DTrans.R180, pya.DTrans.M90
     top = ly.create_cell("stage1")
-    net = {n: Net(top, n) for n in ("B", "E", "OUT", "VB1", "VCCA", "GND", "MID", "XCB", "Y",
-                                    "VD", "EI1", "EI2", "EI3", "EI4")}
-    B, E, OUT, VB1, VCCA, GND, MID, XCB, Y, VD = (net[n] for n in (
-        "B", "E", "OUT", "VB1", "VCCA", "GND", "MID", "XCB", "Y", "VD"))
+    RF = ("B", "E", "OUT", "LD", "MID", "EI1", "EI2", "EI3", "EI4")
+    N = {n: ViaNet(top, n) for n in RF + ("VB1", "VCCA", "GND", "XCB", "Y", "VD")}
+    B, E, OUT, LD, MID, VB1, VCCA, GND, XCB, Y, VD = (N[n] for n in (
+        "B", "E", "OUT", "LD", "MID", "VB1", "VCCA", "GND", "XCB", "Y", "VD"))
+    EI = [N[f"EI{k + 1}"] for k in range(4)]
     dbu = ly.dbu
-    keep = pya.Region()   # device areas that the ground plane stays out of
-    R0, R90, R180, R270, M90 = (pya.DTrans.R0, pya.DTrans.R90, pya.DTrans.R180,
-                                pya.DTrans.R270, pya.DTrans.M90)
+    keep = pya.Region()                 # device areas, kept free of the ground plane
 
     def um(v):
-        return f"{v:g}u"
+        return f"{round(snap(v), 3):g}u"
 
-    def grid(v):                        # the kit's 5 nm drawing grid
-        return round(v / 0.005) * 0.005
+    def box(net, lo, hi, x1, y1, x2, y2):
+        net.box(lo, hi, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
-    def res(name, turn, left=None, bottom=None, top_=None):
-        """One rppd of the table, its (turned) outline's lower-left (or top) at the point given.
-        Returns its two Metal1 terminals and its outline."""
-        p = size[name]
+    def pad(net, x, y, lo, hi, w=0.5, h=0.5):
+        """A stack from metal lo to hi centred at (x, y): w x h on Metal2-Metal5 (at least 0.62 on
+        Metal5 under TopMetal1), 1.64 um square on TopMetal1."""
+        for m in ORDER[ORDER.index(lo):ORDER.index(hi) + 1]:
+            a, b = (1.64, 1.64) if m == "TM1" else ((max(w, 0.62), max(h, 0.62)) if m == "M5" and hi == "TM1" else (w, h))
+            box(net, m, m, x - a / 2, y - b / 2, x + a / 2, y + b / 2)
+
+    def res(name, turn, x, y, ax=0.0, ay=0.0):
+        """One rppd of the table, turned; the point (ax, ay) of its outline (fractions) at (x, y).
+        Returns its two Metal1 contacts (in drawing order) and its outline."""
+        p = SIZE[name]
         params = {"w": um(p["w"]), "l": um(p["l"]), **({"b": p["b"]} if "b" in p else {})}
-        bb = ly.create_cell("rppd", "SG13_dev", params).dbbox().transformed(
-            pya.DCplxTrans(pya.DTrans(turn, pya.DVector())))
-        y = bottom - bb.bottom if top_ is None else top_ - bb.top
-        pins = place(top, "rppd", params, grid(left - bb.left), grid(y), turn)
-        box = pins["cell"].dbbox().transformed(pins["trans"])
-        keep.insert(box.enlarged(0.4, 0.4).to_itype(dbu))
-        return pins["M1"], box
+        bb = ly.create_cell("rppd", "SG13_dev", params).dbbox().transformed(pya.DTrans(turn, pya.DVector()))
+        ox, oy = snap(x - bb.left - ax * bb.width()), snap(y - bb.bottom - ay * bb.height())
+        pins = place(top, "rppd", params, ox, oy, turn)
+        out = bb.moved(ox, oy)
+        keep.insert(out.enlarged(0.4, 0.4).to_itype(dbu))
+        return pins["M1"], out
 
-    def mim(name, turn, left, bottom, minus_gnd=True):
-        """One cap_rfcmim of the table, its guard ring's lower-left at (left, bottom). Returns
-        its ring, MIM, top-plate (TopMetal1) outlines. A grounded bottom plate (MINUS) is tied
-        to the ring through Metal1-Metal5 along the ring's side under the MINUS feed."""
-        s = size[name]["w"]
-        rot = pya.DCplxTrans(pya.DTrans(turn, pya.DVector()))
+    def mim(name, turn, x, y, ax=0.0, ay=0.0, minus_gnd=True):
+        """One square cap_rfcmim of the table, turned (R0: top-plate feed PLUS on the left, bottom-
+        plate feed MINUS on the right); the point (ax, ay) of its guard ring's outline at (x, y).
+        Returns the outlines of its ring, MIM, top plate (TopMetal1), bottom plate (Metal5) and the
+        two feeds. The ring joins GND; a grounded bottom plate is stacked down to the ring there."""
+        s = snap(SIZE[name]["w"])
+        rot = pya.DTrans(turn, pya.DVector())
         rb = pya.DBox(-5.6, -5.6, s + 5.6, s + 5.6).transformed(rot)
-        pins = place(top, "rfcmim", {"w": um(s), "l": um(size[name]["l"])},
-                     grid(left - rb.left), grid(bottom - rb.bottom), turn)
-        t = pins["trans"]
-        m = {"ring": pya.DBox(-5.6, -5.6, s + 5.6, s + 5.6).transformed(t),
-             "mim": pya.DBox(0, 0, s, s).transformed(t),
-             "plate": pya.DBox(-5.6, 0.36, s - 0.36, s - 0.36).transformed(t)}
+        ox, oy = snap(x - rb.left - ax * rb.width()), snap(y - rb.bottom - ay * rb.height())
+        pins = place(top, "rfcmim", {"w": um(s), "l": um(s)}, ox, oy, turn)
+        t = pya.DTrans(turn, pya.DVector(ox, oy))
+        f0, f1 = s / 2 - 1.5, s / 2 + 1.5
+        m = {"ring": rb.moved(ox, oy), "mim": pya.DBox(0, 0, s, s).transformed(t),
+             "plate": pya.DBox(0.36, 0.36, s - 0.36, s - 0.36).transformed(t),
+             "bottom": pya.DBox(-0.6, -0.6, s + 0.6, s + 0.6).transformed(t),
+             "plus": pya.DBox(-5.6, f0, 0.36, f1).transformed(t),
+             "minus": pya.DBox(s + 0.6, f0, s + 5.6, f1).transformed(t),
+             "band": pya.DBox(s + 3.6, f0, s + 5.6, f1).transformed(t)}
         GND.region("M1", "M1", ring(top, pins))
-        keep.insert(m["ring"].enlarged(-2.0, -2.0).to_itype(dbu))   # inside the ring
+        keep.insert(m["ring"].enlarged(-2.0, -2.0).to_itype(dbu))
         if minus_gnd:
-            st = pya.DBox(s + 3.6, -0.6, s + 5.6, s + 0.6).transformed(t)
-            GND.box("M1", "M5", st.left, st.bottom, st.right, st.top)
+            b_ = m["band"]
+            GND.box("M1", "M5", b_.left, b_.bottom, b_.right, b_.top)
         return m
 
     def bjt(name, x, y):
-        """One npn13G2 of the table, origin (first emitter) at (x, y), unturned: base strip
-        below, emitter bar (Metal2) in the middle, collector strip above."""
-        nx = size[name]["Nx"]
-        place(top, "npn13G2", {"Nx": nx}, x, y)
-        keep.insert(pya.DBox(x - 3.35, y - 3.33, x + (nx - 1) * 1.85 + 3.35, y + 3.78)
-                    .enlarged(0.4, 0.4).to_itype(dbu))
-        return x + (nx - 1) * 0.925   # the centre of its emitters
+        """One npn13G2 of the table, its first emitter at (x, y): base strip below, emitter bar
+        (Metal2) in the middle, collector strip above. Returns the strips, the bar and the outline."""
+        nx = SIZE[name]["Nx"]
+        q = npn(top, nx, x, y)
+        q["box"] = pya.DBox(x - 3.35, y - 3.33, x + (nx - 1) * 1.85 + 3.35, y + 3.78)
+        keep.insert(q["box"].enlarged(0.6, 0.6).to_itype(dbu))
+        return q
 
-    # ---- the four CE columns: one pitch, each column a copy of the first --------------------
-    F_CE = S_CE + 11.2                 # C_E's place with its guard ring
-    P = F_CE + 0.8                     # column pitch (guard rings 0.8 apart)
-    xcs = [-1.5 * P, -0.5 * P, 0.5 * P, 1.5 * P]
-    f_ce = s_ce + 11.2
-    y_ring = -7.6                      # top of every C_E guard ring (its top-plate feed side)
-    l_re = size["XRE"]["l"]
-    plates = []
-    for k, x in enumerate(xcs):
-        ei = net[f"EI{k + 1}"]
-        bjt("XQ", x - 1.85, 0.0)
-        # base: a 1 um Metal1 tab down from the strip, Metal2-Metal4 0.8 um under the emitter
-        # bar, then Metal4 down to the base bus
-        B.box("M1", "M1", x - 0.5, -2.6, x + 0.5, -1.02)
-        B.box("M2", "M4", x - 0.5, -2.6, x + 0.5, -1.6)
-        B.box("M4", "M4", x - 0.5, -4.6, x + 0.5, -1.6)
-        # collector: a 1 um Metal1 tab up from the strip, Metal2-Metal5 1.2 um over the bar
-        MID.box("M1", "M1", x - 0.5, 1.02, x + 0.5, 3.0)
-        MID.box("M2", "M5", x - 0.5, 2.0, x + 0.5, 3.0)
-        # emitter: up the bar to Metal4, Metal5 and TopMetal1 2.2 um high, then one 3 um
-        # TopMetal1 drop over the base strip and the base bus onto C_E's top-plate feed
-        ei.box("M2", "M4", x - 1.5, -0.785, x + 1.5, 0.77)
-        ei.box("M5", "TM1", x - 1.5, -1.1, x + 1.5, 1.1)
-        ei.box("TM1", "TM1", x - 1.5, y_ring - 1.0, x + 1.5, 1.1)
-        # C_E turned so that its top-plate feed faces up (the device) and its bottom plate
-        # (E) down; its ring is a ground tie
-        m = mim("XCE", R270, x - f_ce / 2, y_ring - f_ce, minus_gnd=False)
-        plates.append((x - s_ce / 2 - 0.6, x + s_ce / 2 + 0.6, m))
-        rb = m["ring"].bottom
-        # the three R_E units right under C_E's ring, turned: their E ends up, on C_E's bottom
-        # plate (Metal5 up into its feed), their EI ends down, on a TopMetal1 strip that comes
-        # down from C_E's top plate (DC only: at RF C_E shorts R_E)
-        oy = rb - 2.23
-        for j in range(3):
-            res("XRE", R180, x + 0.5 + 1.9 * j, top_=oy + 0.61)
-        E.box("M1", "M1", x + 0.72, oy + 0.13, x + 5.48, oy + 1.2)
-        E.box("M2", "M5", x + 0.72, oy + 0.3, x + 5.48, oy + 1.2)
-        E.box("M5", "M5", x + 0.72, oy + 0.3, x + 5.48, rb + 0.5)
-        ye = oy - l_re
-        ei.box("M1", "M1", x + 0.72, ye - 1.2, x + 5.48, ye - 0.13)
-        ei.box("M2", "M4", x + 0.72, ye - 1.2, x + 5.48, ye - 0.3)
-        ei.box("M5", "TM1", x + 0.72, ye - 2.8, x + 3.2, ye - 0.3)
-        ei.box("TM1", "TM1", x + 0.72, ye - 2.8, x + 3.2, m["plate"].bottom + 1.0)
+    def block(name, net, x0, y0, inward):
+        """A 2 x 2 block of bypass units, its ring outline's lower left at (x0, y0), every PLUS feed
+        facing inward (-1: left, +1: right), TopMetal1 joining the top plates: across each column's
+        gap at the feeds' height and between the rows over each column's middle."""
+        f = SIZE[name]["w"] + 11.2
+        turn = R0 if inward < 0 else M90
+        u = [[mim(name, turn, x0 + c * (f + 0.8), y0 + r * (f + 0.8)) for c in range(2)] for r in range(2)]
+        for r in range(2):
+            a, b_ = u[r]
+            ym = (a["plus"].bottom + a["plus"].top) / 2
+            box(net, "TM1", "TM1", a["plate"].right - 1.0, ym - 1.5, b_["plate"].left + 1.0, ym + 1.5)
+        for c in range(2):
+            lo, hi = u[0][c], u[1][c]
+            xm = (lo["plate"].left + lo["plate"].right) / 2
+            box(net, "TM1", "TM1", xm - 1.5, lo["plate"].top - 1.0, xm + 1.5, hi["plate"].bottom + 1.0)
+        return u, pya.DBox(x0, y0, x0 + 2 * f + 0.8, y0 + 2 * f + 0.8)
 
-    # ---- emitter node (E): the four C_E bottom plates joined side by side by 2 um Metal5
-    # bridges across the guard rings at mid-height; the port (TopMetal1 pad) on the centre one
-    y_e = (plates[0][2]["mim"].bottom + plates[0][2]["mim"].top) / 2
-    for (_, r, _), (l, _, _) in zip(plates, plates[1:]):
-        E.box("M5", "M5", r - 1.0, y_e - 1.0, l + 1.0, y_e + 1.0)
-    E.box("M5", "TM1", -1.2, y_e - 1.2, 1.2, y_e + 1.2)
+    # ---- the CE row: four Nx = 2 in a tight row (outlines 0.85 um apart), emitters at x = xe[k]
+    nq, nqc = SIZE["XQ"]["Nx"], SIZE["XQC"]["Nx"]
+    GD = 0.85                                   # between two npn13G2 outlines
+    PQ = 6.7 + (nq - 1) * 1.85 + GD
+    xe = [snap((k - 1.5) * PQ) for k in range(4)]
+    ce = [bjt("XQ", snap(x - (nq - 1) * 0.925), 0.0) for x in xe]
 
-    # ---- base bus (B, Metal4, 1 um) under the devices, from the first base to the last; the
-    # port (TopMetal1 pad) at its centre
-    B.box("M4", "M4", xcs[0] - 0.5, -4.6, xcs[3] + 0.5, -3.6)
-    B.box("M4", "TM1", -1.2, -5.3, 1.2, -2.9)
+    # ---- the CB pair right above (outlines 0.85 um above and apart); MID: one 1 um Metal2 strap
+    # from each CE collector strip (via in the strip) up into the CB emitter bar over it
+    y_cb = snap(3.78 + GD + 3.33)
+    wcb = 6.7 + (nqc - 1) * 1.85
+    cb = [bjt("XQC", snap(-GD / 2 - wcb + 3.35), y_cb), bjt("XQC", snap(GD / 2 + 3.35), y_cb)]
+    for x, q in zip(xe, ce):
+        c = q["c"]
+        MID.box("M1", "M1", c.left, c.bottom, c.right, c.top)
+        MID.box("M2", "M2", x - 0.5, c.bottom, x + 0.5, y_cb - 0.785 + 0.5)
+    # the two halves (each CB with the two CE under it) joined by the inner collector strips
+    MID.box("M1", "M1", ce[1]["c"].left, ce[1]["c"].bottom, ce[2]["c"].right, ce[1]["c"].top)
 
-    # ---- base feed: the three RB_U units lengthwise between the two inner devices, their
-    # left ends on B (Metal4 down to the bus), their right ends the VB1 port
-    l_rb = size["XRB"]["l"]
-    for yb in (-2.45, -0.95, 0.55):
-        res("XRB", R270, -(l_rb + 1.22) / 2, yb)
-    x_l, x_r = -l_rb / 2 - 0.13, l_rb / 2 + 0.13     # inner edges of the terminals
-    B.box("M1", "M1", x_l - 1.0, -2.23, x_l, 1.23)
-    B.box("M2", "M4", x_l - 1.0, -2.23, x_l, 1.23)
-    B.box("M4", "M4", x_l - 1.0, -4.6, x_l, 1.23)
-    VB1.box("M1", "M2", x_r, -2.23, x_r + 1.0, 1.23)
+    # ---- XCB: both CB base strips and the gap between them on Metal1; at each outer end a tab and
+    # a stack to TopMetal1, which runs straight into the PLUS feed of the nearest bypass unit
+    bl, br = cb[0]["b"], cb[1]["b"]
+    XCB.box("M1", "M1", bl.left, bl.bottom, br.right, bl.top)
+    y_x = snap(bl.top - 0.82)                   # the stacks' centre height
+    for sx, end in ((-1, bl.left), (1, br.right)):
+        xs = end + sx * 1.12                    # a 1.64 um stack just outside the strip's end
+        box(XCB, "M1", "M1", end - sx * 0.1, bl.bottom, xs + sx * 0.82, bl.top)
+        box(XCB, "M1", "M1", xs - 0.82, y_x - 0.82, xs + 0.82, bl.top)
+        pad(XCB, xs, y_x, "M2", "TM1", 1.64, 1.64)
+    x_stack = bl.left - 1.12                    # left stack's centre
 
-    # ---- mid-node (MID, Metal5, 1.5 um): a bus over the four collectors, one stem up to each
-    # CB emitter bar; the bleeder at the bus's right end
-    y_cb = 8.5
-    MID.box("M5", "M5", xcs[0] - 0.5, 2.0, xcs[3] + 6.9, 3.5)
-    _, bb = res("XRBL", R180, xcs[3] + 5.8, top_=3.9)
-    MID.box("M1", "M1", bb.left + 0.22, 2.0, bb.left + 1.18, 3.7)       # its left terminal
-    MID.box("M2", "M5", bb.left + 0.22, 2.0, bb.left + 1.18, 3.5)
-    GND.box("M1", "M1", bb.right - 1.18, 3.4, bb.right - 0.22, 5.0)     # right one, to the ring
+    # ---- the bleeder (MID to GND), turned so that its contacts are on top, left of the CE row
+    # under the CB pair's end; MID from the first CE collector strip along Metal1 to its contact
+    row_l = ce[0]["box"].left
+    (ta, tb), bl_box = res("XRBL", R180, row_l - 0.45, cb[0]["box"].bottom - 0.5, 1.0, 1.0)
+    t_mid, t_gnd = sorted((ta, tb), key=lambda s_: -s_.center().x)
+    c0 = ce[0]["c"]
+    MID.box("M1", "M1", t_mid.left, c0.bottom, c0.left + 0.2, c0.top)
+    MID.box("M1", "M1", t_mid.left, c0.bottom, t_mid.right, t_mid.top)
+    GND.box("M1", "M1", t_gnd.left, t_gnd.bottom, t_gnd.right, bl_box.top + 1.0)
 
-    # ---- the CB pair at the centre, 20.5 um apart, bases down (XCB), collectors up (OUT).
-    # XCB leaves each base strip at the pair's outer end only (a Metal1 tab to the riser), so
-    # no XCB metal runs along the emitter bars
-    for ox, tab in ((-16.725, (-22.4, -16.725)), (3.775, (16.725, 22.4))):
-        c = bjt("XQC", ox, y_cb)
-        XCB.box("M1", "M1", tab[0], y_cb - 2.4, tab[1], y_cb - 1.02)
-        MID.box("M2", "M5", c - 0.75, y_cb - 0.785, c + 0.75, y_cb + 0.77)
-        MID.box("M5", "M5", c - 0.75, 2.0, c + 0.75, y_cb + 0.77)
-        for a in (-0.925, 5.975, 12.875):            # three 1 um taps along each collector strip
-            OUT.box("M1", "M1", ox + a, y_cb + 1.02, ox + a + 1.0, y_cb + 3.2)
-            OUT.box("M2", "M5", ox + a, y_cb + 2.2, ox + a + 1.0, y_cb + 3.2)
-    OUT.box("M5", "M5", -17.65, y_cb + 2.2, 17.65, y_cb + 3.7)
+    # ---- the bypass blocks beside the CB pair, their bottoms 0.8 um over the C_E row (below)
+    f_cx = SIZE["XCX"]["w"] + 11.2
+    xr_in = snap(cb[1]["box"].right + 0.825)            # right block: as near as the CB allows
+    xl_in = snap(bl_box.left - 0.6)                     # left block: beyond the bleeder
 
-    # ---- the load straight above, its bottom on OUT (port pad between), its top on VCCA
-    l_rl = size["XRL"]["l"]
-    y_rl = y_cb + 5.6
-    res("XRL", R0, -4.2, y_rl - 0.61)
-    OUT.box("M1", "M1", -3.98, y_cb + 3.9, 3.98, y_rl - 0.13)
-    OUT.box("M2", "M4", -3.98, y_cb + 3.9, 3.98, y_rl - 0.3)
-    OUT.box("M5", "M5", -3.98, y_cb + 2.2, 3.98, y_rl - 0.3)
-    OUT.box("TM1", "TM1", -1.5, y_cb + 2.4, 1.5, y_rl - 0.3)            # the port's pad
-    y_v = y_rl + L_RL + 0.43 + 2.4                   # bottom of the first VCCA unit's ring
-    VCCA.box("M1", "M1", -3.98, y_rl + l_rl + 0.13, 3.98, y_v - 1.0)
-    VCCA.box("M2", "M5", -3.98, y_rl + l_rl + 0.3, 3.98, y_v - 0.5)
-    VCCA.box("TM1", "TM1", -3.98, y_rl + l_rl + 0.3, 3.98, y_v + 1.0)
+    # ---- R_E pairs under each CE (their tops EI, their bottoms E), and the C_E row under them
+    ly_re = SIZE["XRE"]["l"]
+    y_re_top = -3.33 - 0.45                     # top of the pairs' outlines, 0.45 under the CE
+    y_re = snap(y_re_top - 0.61 - ly_re)        # body bottom
+    y_ring = snap(y_re - 0.61 - 0.6)            # top of the C_E rings, 0.6 under the pairs
+    s_ce = snap(SIZE["XCE"]["w"])
+    F = s_ce + 11.2
+    g_c = 3.5                                   # the centre gap: the base feed runs down it
+    lefts = [-g_c / 2 - 0.8 - 2 * F, -g_c / 2 - F, g_c / 2, g_c / 2 + F + 0.8]
+    # mirrored in pairs: u0 and u1 (u2 and u3) face each other with their bottom-plate feeds,
+    # u1 and u2 face the centre with their top-plate feeds
+    u = [mim("XCE", t, x, y_ring, 0.0, 1.0, minus_gnd=False) for t, x in zip((R0, M90, R0, M90), lefts)]
+    y_bot = u[0]["ring"].bottom                 # the C_E row's bottom
+    for a, b_ in ((u[0], u[1]), (u[2], u[3])):  # E across the outer gaps: the feeds and the gap
+        E.box("M5", "M5", a["minus"].left, a["minus"].bottom, b_["minus"].right, b_["minus"].top)
+    y_br = snap(u[1]["mim"].top - 2.6)          # the centre bridge, clear of the PLUS feeds
+    E.box("M5", "M5", u[1]["bottom"].right - 1.0, y_br, u[2]["bottom"].left + 1.0, y_br + 2.0)
+    pad(E, 0.0, y_br + 1.0, "M5", "TM1", 2.0, 2.0)      # the E port's landing
+    y_e_port = y_br + 1.0
 
-    # ---- cascode-base bypass: a 2 x 2 block of units on each side of the CB pair, top-plate
-    # feeds toward the pair; XCB from each base strip's outer end (the Metal1 tab above) up a
-    # stack to a TopMetal1 riser over the inner feeds, and across the inner plates to the
-    # outer feeds
-    f_cx = s_cx + 11.2
-    y_cx = 4.5
-    for sgn, turn in ((-1, M90), (1, R0)):
-        edge = 22.8                                  # inner rings' side toward the pair
-        xa, xb = sorted((sgn * 23.0, sgn * 20.6))
-        XCB.box("M2", "TM1", xa, 4.1, xb, 7.4)
-        xc_, xd_ = sorted((sgn * 22.4, sgn * 20.6))
-        XCB.box("M1", "M1", xc_, 5.0, xd_, 7.4)     # Metal1 0.4 um off the ring
-        units = []
-        for row in range(2):
-            yb = y_cx + row * (f_cx + 0.8)
-            inner = mim("XCX", turn, sgn * edge if sgn > 0 else -edge - f_cx, yb)
-            outer = mim("XCX", turn, sgn * (edge + f_cx + 0.8) if sgn > 0 else
-                        -edge - 2 * f_cx - 0.8, yb)
-            units.append((inner, outer))
-            ym = (inner["plate"].bottom + inner["plate"].top) / 2
-            if sgn < 0:
-                XCB.box("TM1", "TM1", outer["plate"].right - 1.0, ym - 2.0,
-                        inner["plate"].left + 1.0, ym + 2.0)
-            else:
-                XCB.box("TM1", "TM1", inner["plate"].right - 1.0, ym - 2.0,
-                        outer["plate"].left + 1.0, ym + 2.0)
-        XCB.box("TM1", "TM1", xa, 5.0, xb, units[1][0]["plate"].top)
-        if sgn < 0:
-            cx_left = units[1][1]       # upper outer unit of the left block: feeds the bias corner
-    y_cx_top = y_cx + 2 * f_cx + 0.8
+    # which C_E a CE drives (EI_k), and which bottom plate takes its pair's E stub
+    plate_of = [u[0], u[1], u[2], u[3]]
+    stub_to = [u[1], u[1], u[2], u[2]]
+    land = []
+    for k, (x, q) in enumerate(zip(xe, ce)):
+        ei = EI[k]
+        sd = -1 if k < 2 else 1                 # the side this CE is on
+        # the pair: under the CE, pushed outward for the inner CE until one contact lies over the
+        # inner C_E's bottom plate (its E stub then drops straight into it)
+        xa = x - 1.45
+        if k in (1, 2):
+            edge = stub_to[k]["bottom"].right if sd < 0 else stub_to[k]["bottom"].left
+            xa = min(xa, edge - 0.4 - 0.98) if sd < 0 else max(xa, edge + 0.4 - 1.9 - 0.02)
+        xa = snap(xa)
+        cts = []
+        for dx in (0.0, 1.9):
+            (lo, hi), _ = res("XRE", R0, xa + dx - 0.2, y_re - 0.61)
+            lo, hi = sorted((lo, hi), key=lambda s_: s_.center().y)
+            cts.append((lo, hi))
+        # EI: the upper contacts, one Metal2 bar over them and the drop from the emitter bar
+        for lo, hi in cts:
+            ei.box("M1", "M1", hi.left, hi.bottom, hi.right, hi.top)
+        hx0, hx1 = cts[0][1].left, cts[1][1].right
+        hb, ht = cts[0][1].bottom, cts[0][1].top
+        ei.box("M2", "M2", min(hx0, x - 0.5), hb - 0.1, max(hx1, x + 0.5), ht + 0.1)
+        ei.box("M2", "M2", x - 0.5, hb, x + 0.5, q["e"].bottom + 0.3)
+        # E: the lower contacts joined on Metal1, a stack on the one over the plate, a Metal5 stub
+        # straight down into the bottom plate
+        lx0, lx1 = cts[0][0].left, cts[1][0].right
+        lb, lt = cts[0][0].bottom, cts[0][0].top
+        E.box("M1", "M1", lx0, lb, lx1, lt)
+        pb = stub_to[k]["bottom"]
+        on = [c_[0] for c_ in cts if pb.left + 0.3 <= c_[0].center().x <= pb.right - 0.3]
+        sc = min(on, key=lambda c_: abs(c_.center().x - (pb.left + pb.right) / 2)) if k in (0, 3) else \
+            (on[0] if sd < 0 else on[-1])
+        scx = snap(sc.center().x)
+        box(E, "M2", "M4", sc.left, lb - 0.1, sc.right, lt + 0.1)
+        box(E, "M5", "M5", scx - 0.3, pb.top - 1.0, scx + 0.3, lt + 0.1)
+        # EI's own stack: Metal2 on to the pair's outer side, up to Metal5 there
+        xs = snap(hx0 - 0.75) if sd < 0 else snap(hx1 + 0.75)
+        box(ei, "M2", "M2", xs, hb - 0.1, hx0 if sd < 0 else hx1, ht + 0.1)
+        pad(ei, xs, (hb + ht) / 2, "M2", "M5", 0.5, 0.5)
+        land.append((xs, (hb + ht) / 2))
 
-    # the two sides' XCB joined under the CB pair by one Metal2 strap, 0.8 um below the
-    # pair's outline and 0.6 um above the mid-node bus
-    XCB.box("M2", "M2", -23.0, 4.1, 23.0, 4.9)
-
-    # ---- VCCA RF units: the first right at the load's top, three in a row above it
-    f_cv = s_cv + 11.2
-    cv1 = mim("XCV", R90, -f_cv / 2, y_v)
-    y_row = max(y_cx_top, y_v + f_cv) + 0.8
-    cv4 = mim("XCV", R90, -f_cv / 2, y_row)
-    cv2 = mim("XCV", M90, -f_cv / 2 - 0.8 - f_cv, y_row)
-    cv3 = mim("XCV", R0, f_cv / 2 + 0.8, y_row)
-    VCCA.box("TM1", "TM1", -3.0, cv1["plate"].top - 1.0, 3.0, cv4["plate"].bottom + 1.0)
-    ym = (cv4["plate"].bottom + cv4["plate"].top) / 2
-    VCCA.box("TM1", "TM1", cv2["plate"].right - 1.0, ym - 3.0, cv4["plate"].left + 1.0, ym + 3.0)
-    VCCA.box("TM1", "TM1", cv4["plate"].right - 1.0, ym - 3.0, cv3["plate"].left + 1.0, ym + 3.0)
-
-    # ---- cascode-base bias in the left corner: XR3, XR1, XR2 standing on three rows (VCCA
-    # Metal4 + TopMetal1 from the row's left unit, XCB Metal3 from the bypass block below,
-    # Y Metal2), XQD under the rows
-    y_t = (cv2["plate"].bottom + cv2["plate"].top) / 2 + 1.8    # the resistors' bottom ends
-    x_e = cv2["ring"].left - 0.8                                 # the corner's right side
-    t2, b2 = res("XR2", R0, x_e - 0.2 - 2.58, y_t - 0.61)
-    t1, b1 = res("XR1", R0, b2.left - 1.0 - 2.58, y_t - 0.61)
-    t3, b3 = res("XR3", R0, b1.left - 1.0 - 4.94, y_t - 0.61)
-    t1, t2, t3 = (sorted(t, key=lambda q: q.left) for t in (t1, t2, t3))
-
-    def down(n, t, y):                  # a terminal's Metal1 down to a row
-        n.box("M1", "M1", t.left, y, t.right, t.top)
-
-    down(VCCA, t3[1], y_t - 3.0)
-    down(VCCA, t1[0], y_t - 3.0)
-    for t in (t3[1], t1[0]):
-        VCCA.box("M2", "M3", t.left, y_t - 3.0, t.right, y_t - 0.6)
-    VCCA.box("M4", "M4", t3[1].left, y_t - 3.0, x_e, y_t - 0.6)
-    VCCA.box("M5", "TM1", x_e - 2.4, y_t - 3.0, x_e, y_t - 0.6)       # TopMetal1 lands here
-    VCCA.box("TM1", "TM1", x_e - 2.4, y_t - 3.0, cv2["plate"].left + 1.0, y_t - 0.6)
-    down(XCB, t3[0], y_t - 6.0)
-    XCB.box("M2", "M3", t3[0].left, y_t - 6.0, t3[0].right, y_t - 3.6)
-    # XCB riser: TopMetal1 up from the bypass block's upper outer plate, 1.64 um or more left of
-    # VCCA's TopMetal1 landing
-    x_xr = (cx_left["plate"].left + 0.5, cx_left["plate"].left + 3.5)
-    if x_xr[1] > x_e - 2.4 - 1.7:
-        sys.exit("layout/core.py: stage1: the XCB riser meets VCCA in the bias corner")
-    XCB.box("M3", "TM1", x_xr[0], y_t - 6.0, x_xr[1], y_t - 3.6)
-    XCB.box("TM1", "TM1", x_xr[0], cx_left["plate"].top - 1.0, x_xr[1], y_t - 3.6)
-    down(Y, t1[1], y_t - 7.6)
-    down(Y, t2[0], y_t - 7.6)
-    GND.box("M1", "M1", t2[1].left, y_t - 9.0, t2[1].right, t2[1].top)
-    # XQD under the rows, left of the riser: collector and base strips joined by Metal1 on
-    # its left side (XCB, up to the XCB row), emitter bar out to the right and up (Y)
-    xq, yq = x_xr[0] - 4.0, y_cx_top + 0.5 + 3.33 + 1.0
-    if yq + 3.78 > y_t - 8.1:
-        sys.exit("layout/core.py: stage1: no room for XQD under the bias corner's rows")
-    bjt("XQD", xq, yq)
-    XCB.box("M1", "M1", xq - 2.5, yq - 1.26, xq - 0.9, yq + 1.25)
-    XCB.box("M1", "M1", xq - 2.5, yq - 1.26, xq - 0.975, yq - 1.02)
-    XCB.box("M1", "M1", xq - 2.5, yq + 1.01, xq - 0.925, yq + 1.25)
-    XCB.box("M1", "M1", xq - 2.5, yq, xq - 0.9, y_t - 3.6)
-    XCB.box("M2", "M3", xq - 2.5, y_t - 6.0, xq - 0.9, y_t - 3.6)
-    XCB.box("M3", "M3", xq - 2.5, y_t - 6.0, max(t3[0].right, x_xr[1]), y_t - 3.6)
-    Y.box("M2", "M2", xq - 0.925, yq - 0.785, xq + 4.6, yq + 0.77)
-    Y.box("M2", "M2", xq + 3.6, yq - 0.785, xq + 4.6, y_t - 6.6)
-    Y.box("M2", "M2", xq + 3.6, y_t - 7.6, t2[0].right, y_t - 6.6)
-
-    # ---- damped bulk branch on top: XRD from the row's centre unit to the 2 x 2 bulk block
-    l_rd, w_rd = size["XRD"]["l"], size["XRD"]["w"]
-    y_rd = cv4["ring"].top + 4.0
-    res("XRD", R0, -w_rd / 2 - 0.2, y_rd - 0.61)
-    xa, xb = -w_rd / 2 + 0.02, w_rd / 2 - 0.02
-    VCCA.box("TM1", "TM1", -3.0, cv4["plate"].top - 1.0, 3.0, y_rd - 0.9)
-    VCCA.box("M1", "M1", xa, y_rd - 3.5, xb, y_rd - 0.13)
-    VCCA.box("M2", "M5", xa, y_rd - 3.5, xb, y_rd - 0.3)
-    VCCA.box("TM1", "TM1", xa, y_rd - 3.5, xb, y_rd - 0.9)
-    VD.box("M1", "M1", xa, y_rd + l_rd + 0.13, xb, y_rd + l_rd + 3.5)
-    VD.box("M2", "M5", xa, y_rd + l_rd + 0.3, xb, y_rd + l_rd + 3.5)
-    f_cd = s_cd + 11.2
-    y_cd = max(y_rd + l_rd + 4.1, max(b.top for b in (b1, b2, b3)) + 1.0)   # above the corner
-    for row in range(2):
-        yb = y_cd + row * (f_cd + 0.8)
-        lo = mim("XCD", R90, -f_cd - 0.4, yb)
-        ro = mim("XCD", R90, 0.4, yb)
-        if row == 0:
-            VD.box("TM1", "TM1", lo["plate"].left + 2.0, y_rd + l_rd + 0.9,
-                   ro["plate"].right - 2.0, yb + 1.0)
+    # ---- EI landings: a TopVia1 just above the own C_E's bottom plate, TopMetal1 down into its top
+    # plate; Metal5 (0.5 um) from the stack to the landing: straight down for the inner CE, along
+    # the inner C_E's top ring band for the outer CE
+    y_land = snap(u[0]["bottom"].top + 0.21 + 0.31 + 0.2)
+    y_lat = snap(y_ring - 1.0)
+    for k in range(4):
+        ei, (xs, ys), pl = EI[k], land[k], plate_of[k]
+        sd = -1 if k < 2 else 1
+        if k in (1, 2):
+            xl = xs
         else:
-            for u, d in ((lo, low[0]), (ro, low[1])):
-                cxm = (u["plate"].left + u["plate"].right) / 2
-                VD.box("TM1", "TM1", cxm - 4.0, d["plate"].top - 1.0, cxm + 4.0, yb + 1.0)
-        low = (lo, ro)
+            xl = snap(pl["plate"].right - 0.9) if sd < 0 else snap(pl["plate"].left + 0.9)
+            box(ei, "M5", "M5", xs - 0.25 * sd, y_lat - 0.25, xl + 0.25 * sd, y_lat + 0.25)
+            box(ei, "M5", "M5", xs - 0.25, ys, xs + 0.25, y_lat - 0.25)
+            ys = y_lat
+        box(ei, "M5", "M5", xl - 0.25, y_land, xl + 0.25, ys)
+        pad(ei, xl, y_land, "M5", "TM1")
+        box(ei, "TM1", "TM1", xl - 0.82, pl["plate"].top - 0.5, xl + 0.82, y_land)
 
-    # ---- ground: a Metal1 plane over the whole stage (the guard rings, the resistor and the
-    # bleeder ground taps join it), 0.6 um clear of every other net's Metal1 and 0.4 um of every
-    # device, holed every 20 um (no Metal1 wider than the 30 um slit rule)
+    # ---- B: one Metal1 strap along the four base strips (0.74 um between the devices), a tap down
+    # at the centre onto the two RB_U's top contacts, the port's stack on the tap
+    for q in ce:
+        b_ = q["b"]
+        B.box("M1", "M1", b_.left, b_.bottom, b_.right, b_.top)
+    for qa, qb in zip(ce, ce[1:]):
+        B.box("M1", "M1", qa["b"].right - 0.2, qa["b"].top - 0.74, qb["b"].left + 0.2, qa["b"].top)
+    l_rb = SIZE["XRB"]["l"]
+    rbs = [res("XRB", R0, x0, y_re_top, 0.0, 1.0)[0] for x0 in (-1.15, 0.25)]
+    rb_top = [max(t, key=lambda s_: s_.center().y) for t in rbs]
+    rb_bot = [min(t, key=lambda s_: s_.center().y) for t in rbs]
+    B.box("M1", "M1", rb_top[0].left, rb_top[0].bottom, rb_top[1].right, ce[1]["b"].top)
+    y_b_port = snap(rb_top[0].top + 1.3)
+    pad(B, 0.0, y_b_port, "M2", "TM1", 0.8, 1.0)
+    VB1.box("M1", "M1", rb_bot[0].left, rb_bot[0].bottom - 1.0, rb_bot[1].right, rb_bot[0].top)
+    VB1.box("M2", "M2", -0.5, y_bot, 0.5, rb_bot[0].top)
+
+    # ---- OUT: the two CB collector strips and the gap between them, a 3 um Metal1 riser at the
+    # centre up to the load's bottom contact, the port's stack on the riser
+    cl, cr = cb[0]["c"], cb[1]["c"]
+    OUT.box("M1", "M1", cl.left, cl.bottom, cr.right, cl.top)
+    (rl_a, rl_b), rl_box = res("XRL", R0, 0.0, cb[0]["box"].top + 0.5, 0.5, 0.0)
+    rl_lo, rl_hi = sorted((rl_a, rl_b), key=lambda s_: s_.center().y)
+    OUT.box("M1", "M1", -1.5, cl.bottom, 1.5, rl_lo.top)
+    OUT.box("M1", "M1", rl_lo.left, rl_lo.bottom, rl_lo.right, rl_lo.top)
+    y_out_port = snap(cl.top + 0.95)
+    pad(OUT, 0.0, y_out_port, "M2", "TM1", 1.0, 1.0)
+
+    # ---- LD: the load's top contact, a stack, TopMetal1 (3 um) straight up to the top edge
+    LD.box("M1", "M1", rl_hi.left, rl_hi.bottom, rl_hi.right, rl_hi.top)
+    LD.box("M1", "M1", -1.5, rl_hi.bottom, 1.5, rl_hi.top + 1.4)
+    LD.box("M2", "TM1", -1.5, rl_hi.bottom, 1.5, rl_hi.top + 1.4)
+
+    # ---- the bypass blocks, each as high as its lower row reaches the CB bases
+    y_xb = snap(y_ring + 0.8)
+    ur, _ = block("XCX", XCB, xr_in, y_xb, -1)
+    ul, _ = block("XCX", XCB, xl_in - 2 * f_cx - 0.8, y_xb, 1)
+    for sx, xs, uu in ((-1, x_stack, ul[0][1]), (1, -x_stack, ur[0][0])):
+        fd = uu["plus"]
+        box(XCB, "TM1", "TM1", xs, y_x - 0.82, fd.right if sx > 0 else fd.left, y_x + 0.82)
+    y_xtop = y_xb + 2 * f_cx + 0.8
+
+    # ---- the VCCA RF units: a row of four along the top edge, two each side of LD, PLUS feeds
+    # down, MINUS (grounded) up; TopMetal1 across each pair's gap, Metal5 under LD between the pairs
+    f_cv = SIZE["XCV"]["w"] + 11.2
+    y_cv = snap(y_xtop + 0.8)
+    xs_cv = [-2 * f_cv - 1.2, -f_cv - 0.4, 0.4, f_cv + 1.2]
+    cv = [mim("XCV", R90, x, y_cv) for x in xs_cv]
+    y_top = cv[0]["ring"].top
+    ymc = snap((cv[0]["plate"].bottom + cv[0]["plate"].top) / 2)
+    for a, b_ in ((cv[0], cv[1]), (cv[2], cv[3])):
+        box(VCCA, "TM1", "TM1", a["plate"].right - 1.0, ymc - 1.5, b_["plate"].left + 1.0, ymc + 1.5)
+    for sx, c_ in ((-1, cv[1]), (1, cv[2])):
+        xl = sx * 4.0
+        box(VCCA, "TM1", "TM1", xl - sx * 0.82, ymc - 0.82, c_["plate"].left + 1.0 if sx > 0 else c_["plate"].right - 1.0, ymc + 0.82)
+        pad(VCCA, xl, ymc, "M5", "TM1")
+    VCCA.box("M5", "M5", -4.31, ymc - 0.31, 4.31, ymc + 0.31)
+    LD.box("TM1", "TM1", -1.5, rl_hi.bottom, 1.5, y_top)
+    # the VCCA port's tab: from the right inner unit's plate up to the top edge, beside LD
+    p2 = cv[2]["plate"]
+    VCCA.box("TM1", "TM1", 3.2, p2.top - 1.0, p2.left + 2.0, y_top)
+
+    # ---- the VCCA spine on the right: TopMetal1 from the row's right unit down to the bias corner;
+    # the damping resistor across under the spine's right edge (VCCA contact under the spine, VD
+    # contact beside it), VD on Metal5 into the bulk block's feeds
+    x_sp = snap(max(ur[0][1]["ring"].right, cv[3]["ring"].right) + 1.4)
+    c3 = cv[3]
+    box(VCCA, "TM1", "TM1", c3["plate"].right - 1.0, ymc - 1.5, x_sp + 3.0, ymc + 1.5)
+    f_cd = SIZE["XCD"]["w"] + 11.2
+    y_cd = snap(y_top - 2 * f_cd - 0.8)
+    l_rd, w_rd = SIZE["XRD"]["l"], SIZE["XRD"]["w"]
+    (da, db), rd_box = res("XRD", R90, x_sp + 3.0 - 1.0, ymc - w_rd / 2 - 0.2, 0.5, 0.0)
+    d_v, d_d = sorted((da, db), key=lambda s_: s_.center().x)
+    VCCA.box("M1", "M1", d_v.left, d_v.bottom, d_v.right, d_v.top)
+    VCCA.box("M2", "M5", d_v.left - 0.16, d_v.bottom, d_v.right + 0.16, d_v.top)
+    VD.box("M1", "M1", d_d.left, d_d.bottom, d_d.right, d_d.top)
+    VD.box("M2", "M5", d_d.left - 0.16, d_d.bottom, d_d.right + 0.16, d_d.top)
+    x_cd = snap(max(rd_box.right, x_sp + 3.0 + 1.7 + 1.64) + 1.0)
+    cd = [[mim("XCD", R0, x_cd + c * (f_cd + 0.8), y_cd + r * (f_cd + 0.8)) for c in range(2)] for r in range(2)]
+    for r in range(2):
+        a, b_ = cd[r]
+        ym = (a["plus"].bottom + a["plus"].top) / 2
+        box(VD, "TM1", "TM1", a["plate"].right - 1.0, ym - 1.5, b_["plate"].left + 1.0, ym + 1.5)
+    xv = snap(x_sp + 3.0 + 1.7 + 0.82)          # VD's TopMetal1 riser, 1.7 um right of the spine
+    box(VD, "M5", "M5", d_d.left - 0.16, snap(ymc - 0.5), xv + 0.5, snap(ymc + 0.5))
+    pad(VD, xv, ymc, "M5", "TM1")
+    box(VD, "TM1", "TM1", xv - 0.82, cd[0][0]["plus"].bottom, xv + 0.82, max(cd[1][0]["plus"].top, ymc + 0.82))
+    for r in range(2):
+        p_ = cd[r][0]["plus"]
+        box(VD, "TM1", "TM1", xv - 0.82, p_.bottom, p_.left + 1.0, p_.top)
+
+    # ---- the cascode-base bias in the corner under the right bypass block: the diode XQD at the
+    # top left, XR2 under it, XR1 and XR3 to its right, all turned so that their contacts are on
+    # top. XCB (TopMetal1 from the block's lower outer plate) to XQD's collector and XR3's left
+    # contact; VCCA (TopMetal1 from the spine) to XR1's and XR3's right contacts; Y on Metal2 from
+    # XR1's left contact to XQD's emitter and XR2.
+    xc0 = snap(u[3]["ring"].right + 0.6)
+    y_c0 = snap(y_xb - 0.6)                      # the corner's top
+    xq = snap(xc0 + 3.35)
+    yq = snap(y_c0 - 3.78)
+    qd = bjt("XQD", xq, yq)
+    (r2a, r2b), r2_box = res("XR2", R180, xq, qd["box"].bottom - 0.6, 0.5, 1.0)
+    (r1a, r1b), r1_box = res("XR1", R180, qd["box"].right + 0.6, y_c0, 0.0, 1.0)
+    (r3a, r3b), r3_box = res("XR3", R180, r1_box.right + 0.6, y_c0, 0.0, 1.0)
+    if r3_box.right > x_sp - 0.3:
+        sys.exit("layout/core.py: stage1: the bias corner runs into the VCCA spine")
+    r1l, r1r = sorted((r1a, r1b), key=lambda s_: s_.left)
+    r3l, r3r = sorted((r3a, r3b), key=lambda s_: s_.left)
+    r2l, r2r = sorted((r2a, r2b), key=lambda s_: s_.left)
+    # XQD: collector and base strips joined on its left, the collector strip stacked up to
+    # TopMetal1, and TopMetal1 up to the bypass block's lower outer plate and across to XR3
+    qb_, qc_, qe_ = qd["b"], qd["c"], qd["e"]
+    XCB.box("M1", "M1", qd["box"].left + 0.45, qb_.bottom, qb_.left + 0.05, qc_.top)
+    XCB.box("M1", "M1", qd["box"].left + 0.45, qb_.bottom, qb_.right, qb_.top)
+    XCB.box("M1", "M1", qd["box"].left + 0.45, qc_.bottom, qc_.right, qc_.top)
+    XCB.box("M1", "M1", xq - 0.6, qc_.bottom, xq + 0.6, qc_.top + 0.4)
+    y_xq = snap((qc_.bottom + qc_.top + 0.4) / 2)
+    pad(XCB, xq, y_xq, "M2", "TM1", 1.2, 0.64)
+    pl_o = ur[0][1]["plate"]
+    y_xb2 = snap(y_c0 - 1.2)
+    box(XCB, "TM1", "TM1", xq - 0.82, y_xq - 0.82, xq + 0.82, pl_o.bottom + 1.0)
+    box(XCB, "TM1", "TM1", xq - 0.82, y_xb2 - 0.82, r3l.center().x + 0.82, y_xb2 + 0.82)
+    XCB.box("M1", "M1", r3l.left, y_xb2 - 0.82, r3l.right, r3l.top)
+    pad(XCB, r3l.center().x, y_xb2, "M2", "TM1", 0.96, 1.0)
+    # VCCA: XR1's and XR3's right contacts each stacked to TopMetal1 1.7 um under XCB's bar,
+    # TopMetal1 across to the spine
+    y_vb = snap(y_xb2 - 0.82 - 1.7 - 0.82)
+    for t_ in (r1r, r3r):
+        VCCA.box("M1", "M1", t_.left, y_vb - 0.5, t_.right, t_.top)
+        pad(VCCA, t_.center().x, y_vb, "M2", "TM1", 0.96, 1.0)
+    box(VCCA, "TM1", "TM1", r1r.center().x - 0.82, y_vb - 0.82, x_sp + 3.0, y_vb + 0.82)
+    box(VCCA, "TM1", "TM1", x_sp, y_vb - 0.82, x_sp + 3.0, ymc + 1.5)
+    # Y: XR1's left contact, Metal2 down the gap to the emitter bar's height, left into the bar,
+    # and down to XR2's left contact; XR2's right contact to the ground plane
+    Y.box("M1", "M1", r1l.left, r1l.bottom, r1l.right, r1l.top)
+    Y.box("M2", "M2", r1l.left, qe_.bottom, r1l.right, r1l.top)
+    Y.box("M2", "M2", qe_.left + 0.3, qe_.bottom, r1l.right, qe_.top)
+    Y.box("M1", "M1", r2l.left, r2l.bottom, r2l.right, r2l.top)
+    Y.box("M2", "M2", r2l.left, r2l.bottom, r2l.right, qe_.top)
+    GND.box("M1", "M1", r2r.left, r2r.bottom, r1_box.left - 0.5, r2r.top)    # out to the plane
+
+    # ---- the ground plane: Metal1 over the whole cell but the devices and the MIM insides, 0.6 um
+    # from every other net's Metal1 and 3 um from every metal of an RF net; whole 3 um holes every
+    # 20 um (no Metal1 wider than the 30 um slit rule)
     area = pya.Region(top.bbox())
-    other = pya.Region()
-    for n, w in net.items():
-        if w is not GND:
-            other += w.metal["M1"]
-    plane = area - keep - other.sized(round(0.6 / dbu))
-    plane = plane.sized(round(-0.4 / dbu)).sized(round(0.4 / dbu))    # no slivers
+    other, rf = pya.Region(), pya.Region()
+    for n, w in N.items():
+        if w is GND:
+            continue
+        other += w.metal["M1"]
+        if n in RF:
+            for m in ORDER:
+                rf += w.metal[m]
+    um_ = lambda v: round(v / dbu)  # noqa: E731
+    plane = area - keep - other.sized(um_(0.6)) - rf.sized(um_(3.0))
+    plane = plane.sized(um_(-0.4)).sized(um_(0.4))
     plane = plane.merged().interacting(GND.metal["M1"])
-    # close the notches between the plane and the rings, then clear the other nets again
-    plane = (plane + GND.metal["M1"]).sized(round(0.2 / dbu)).sized(round(-0.2 / dbu))
-    plane = plane - keep - other.sized(round(0.4 / dbu))
+    plane = (plane + GND.metal["M1"]).sized(um_(0.2)).sized(um_(-0.2))
+    plane = plane - keep - other.sized(um_(0.4)) - rf.sized(um_(2.8))
     holes = pya.Region()
     bx = top.bbox()
-    step, hole = round(20 / dbu), round(3 / dbu)
+    step, hole = um_(20), um_(3)
     for x in range(bx.left + step // 2, bx.right, step):
         for y in range(bx.bottom + step // 2, bx.top, step):
             holes.insert(pya.Box(x, y, x + hole, y + hole))
-    plane -= holes.inside(plane.sized(round(-2.0 / dbu)))
+    plane -= holes.inside(plane.sized(um_(-2.0)))
     GND.region("M1", "M1", plane)
 
-    for n in net.values():              # every drawn edge on the 5 nm grid, then vias and metal
-        for m in ORDER:
-            n.metal[m] = n.metal[m].snapped(5, 5)
+    for n in N.values():
         n.draw()
-    # ports, on metal in the top cell
-    B.port("TM1", 0.0, -4.1)
-    E.port("TM1", 0.0, grid(y_e))
-    OUT.port("TM1", 0.0, y_cb + 3.8)
-    VB1.port("M2", x_r + 0.5, -0.5, 0.6)
-    VCCA.port("TM1", 0.0, grid(ym))
-    GND.port("M1", grid(cx_left["ring"].left + 1.0), grid(cx_left["ring"].bottom + 5.0))
-    # names (labels, no pins) for the emitter nodes, as the schematic's EI1-EI4, left to right:
-    # the extraction then keeps them, and the benches probe them as on the schematic
-    for k, x in enumerate(xcs):
-        top.shapes(ly.layer(METALS["TM1"], TEXT)).insert(pya.DText(f"EI{k + 1}", x, -3.0))
+    # ports, on metal in the top cell: the RF ports on their TopMetal1 landings, LD and VCCA side by
+    # side on the top edge, VB1 at the bottom edge, GND on the ground plane
+    B.port("TM1", 0.0, y_b_port)
+    E.port("TM1", 0.0, y_e_port)
+    OUT.port("TM1", 0.0, y_out_port)
+    LD.port("TM1", 0.0, snap(y_top - 0.8))
+    VCCA.port("TM1", 5.0, snap(y_top - 0.8))
+    VB1.port("M2", 0.0, snap(y_bot + 0.5), 0.6)
+    g = cd[0][1]["ring"]
+    GND.port("M1", snap(g.right - 1.0), snap(g.bottom + 10.0))
+    # names (labels, no pins) for the emitter nodes, as the schematic's EI1-EI4, left to right: the
+    # extraction then keeps them, and the benches probe them as on the schematic
+    for k, x in enumerate(xe):
+        top.shapes(ly.layer(METALS["M2"], TEXT)).insert(pya.DText(f"EI{k + 1}", x, snap(y_re_top + 0.6)))
     return top
 
 
-CELLS = {"esd_half": esd_half, "stage1": stage1}
-
+CELLS = {"esd_half": esd_half, "stage2": stage2, "stage1": stage1}
 
 def main(names):
     os.makedirs("build/gds", exist_ok=True)
