@@ -730,7 +730,8 @@ def stage1(ly):
     for x, q in zip(xe, ce):
         c = q["c"]
         MID.box("M1", "M1", c.left, c.bottom, c.right, c.top)
-        MID.box("M2", "M2", x - 0.5, c.bottom, x + 0.5, y_cb - 0.785 + 0.5)
+        MID.box("M1", "M1", x - 0.5, c.bottom, x + 0.5, c.top + 0.4)       # the via's tab
+        MID.box("M2", "M2", x - 0.5, c.top, x + 0.5, y_cb - 0.785 + 0.5)  # 0.69 um off the emitter bar
     # the two halves (each CB with the two CE under it) joined by the inner collector strips
     MID.box("M1", "M1", ce[1]["c"].left, ce[1]["c"].bottom, ce[2]["c"].right, ce[1]["c"].top)
 
@@ -753,7 +754,7 @@ def stage1(ly):
     t_mid, t_gnd = sorted((ta, tb), key=lambda s_: -s_.center().x)
     c0 = ce[0]["c"]
     MID.box("M1", "M1", t_mid.left, c0.bottom, c0.left + 0.2, c0.top)
-    MID.box("M1", "M1", t_mid.left, c0.bottom, t_mid.right, t_mid.top)
+    MID.box("M1", "M1", t_mid.right - 0.4, c0.bottom, t_mid.right, t_mid.top)
     GND.box("M1", "M1", t_gnd.left, t_gnd.bottom, t_gnd.right, bl_box.top + 1.0)
 
     # ---- the bypass blocks beside the CB pair, their bottoms 0.8 um over the C_E row (below)
@@ -776,25 +777,18 @@ def stage1(ly):
     y_bot = u[0]["ring"].bottom                 # the C_E row's bottom
     for a, b_ in ((u[0], u[1]), (u[2], u[3])):  # E across the outer gaps: the feeds and the gap
         E.box("M5", "M5", a["minus"].left, a["minus"].bottom, b_["minus"].right, b_["minus"].top)
-    y_br = snap(u[1]["mim"].top - 2.6)          # the centre bridge, clear of the PLUS feeds
-    E.box("M5", "M5", u[1]["bottom"].right - 1.0, y_br, u[2]["bottom"].left + 1.0, y_br + 2.0)
-    pad(E, 0.0, y_br + 1.0, "M5", "TM1", 2.0, 2.0)      # the E port's landing
-    y_e_port = y_br + 1.0
+    y_br = snap(u[1]["bottom"].top - 1.2)       # the centre bridge (1.2 um) along the plates' top edge
+    E.box("M5", "M5", u[1]["bottom"].right - 0.5, y_br, u[2]["bottom"].left + 0.5, y_br + 1.2)
+    y_e_port = snap(y_br + 0.6)
+    pad(E, 0.0, y_e_port, "M5", "TM1", 1.2, 1.2)        # the E port's landing
 
-    # which C_E a CE drives (EI_k), and which bottom plate takes its pair's E stub
+    # which C_E a CE drives (EI_k)
     plate_of = [u[0], u[1], u[2], u[3]]
-    stub_to = [u[1], u[1], u[2], u[2]]
     land = []
     for k, (x, q) in enumerate(zip(xe, ce)):
         ei = EI[k]
         sd = -1 if k < 2 else 1                 # the side this CE is on
-        # the pair: under the CE, pushed outward for the inner CE until one contact lies over the
-        # inner C_E's bottom plate (its E stub then drops straight into it)
-        xa = x - 1.45
-        if k in (1, 2):
-            edge = stub_to[k]["bottom"].right if sd < 0 else stub_to[k]["bottom"].left
-            xa = min(xa, edge - 0.4 - 0.98) if sd < 0 else max(xa, edge + 0.4 - 1.9 - 0.02)
-        xa = snap(xa)
+        xa = snap(x - 1.45)                     # the pair right under the CE
         cts = []
         for dx in (0.0, 1.9):
             (lo, hi), _ = res("XRE", R0, xa + dx - 0.2, y_re - 0.61)
@@ -805,44 +799,50 @@ def stage1(ly):
             ei.box("M1", "M1", hi.left, hi.bottom, hi.right, hi.top)
         hx0, hx1 = cts[0][1].left, cts[1][1].right
         hb, ht = cts[0][1].bottom, cts[0][1].top
-        ei.box("M2", "M2", min(hx0, x - 0.5), hb - 0.1, max(hx1, x + 0.5), ht + 0.1)
+        ei.box("M2", "M2", min(hx0, x - 0.5), hb - 0.05, max(hx1, x + 0.5), ht + 0.05)
         ei.box("M2", "M2", x - 0.5, hb, x + 0.5, q["e"].bottom + 0.3)
-        # E: the lower contacts joined on Metal1, a stack on the one over the plate, a Metal5 stub
-        # straight down into the bottom plate
+        # E: the lower contacts joined on Metal1, a stack on one of them and a Metal5 stub straight
+        # down: for an outer CE into the inner C_E's bottom plate under it, for an inner CE (the
+        # contact nearer the centre) onto the centre bridge, away from the inner EI's landing
         lx0, lx1 = cts[0][0].left, cts[1][0].right
         lb, lt = cts[0][0].bottom, cts[0][0].top
         E.box("M1", "M1", lx0, lb, lx1, lt)
-        pb = stub_to[k]["bottom"]
-        on = [c_[0] for c_ in cts if pb.left + 0.3 <= c_[0].center().x <= pb.right - 0.3]
-        sc = min(on, key=lambda c_: abs(c_.center().x - (pb.left + pb.right) / 2)) if k in (0, 3) else \
-            (on[0] if sd < 0 else on[-1])
+        if k in (0, 3):
+            pb = u[1]["bottom"] if k == 0 else u[2]["bottom"]
+            sc = min((c_[0] for c_ in cts), key=lambda c_: abs(c_.center().x - (pb.left + pb.right) / 2))
+            y_stub = pb.top - 1.0
+        else:
+            sc = cts[1][0] if sd < 0 else cts[0][0]
+            y_stub = y_br + 0.6
         scx = snap(sc.center().x)
-        box(E, "M2", "M4", sc.left, lb - 0.1, sc.right, lt + 0.1)
-        box(E, "M5", "M5", scx - 0.3, pb.top - 1.0, scx + 0.3, lt + 0.1)
+        box(E, "M2", "M4", scx - 0.25, lb - 0.05, scx + 0.25, lt + 0.05)
+        box(E, "M5", "M5", scx - 0.3, y_stub, scx + 0.3, lt + 0.1)
         # EI's own stack: Metal2 on to the pair's outer side, up to Metal5 there
         xs = snap(hx0 - 0.75) if sd < 0 else snap(hx1 + 0.75)
-        box(ei, "M2", "M2", xs, hb - 0.1, hx0 if sd < 0 else hx1, ht + 0.1)
-        pad(ei, xs, (hb + ht) / 2, "M2", "M5", 0.5, 0.5)
+        box(ei, "M2", "M2", xs, hb - 0.05, hx0 if sd < 0 else hx1, ht + 0.05)
+        pad(ei, xs, (hb + ht) / 2, "M2", "M5", 0.4, 0.4)
         land.append((xs, (hb + ht) / 2))
 
-    # ---- EI landings: a TopVia1 just above the own C_E's bottom plate, TopMetal1 down into its top
-    # plate; Metal5 (0.5 um) from the stack to the landing: straight down for the inner CE, along
-    # the inner C_E's top ring band for the outer CE
-    y_land = snap(u[0]["bottom"].top + 0.21 + 0.31 + 0.2)
+    # ---- EI landings: a TopVia1 0.6 um above the own C_E's bottom plate, TopMetal1 down 0.2 um into
+    # its top plate; Metal5 (0.5 um) from the stack to the landing: over to the plate's near edge
+    # and down for the inner CE, along the inner C_E's top ring band for the outer CE
+    y_land = snap(u[0]["bottom"].top + 0.6 + 0.31)
     y_lat = snap(y_ring - 1.0)
     for k in range(4):
         ei, (xs, ys), pl = EI[k], land[k], plate_of[k]
         sd = -1 if k < 2 else 1
-        if k in (1, 2):
-            xl = xs
+        # the landing over the plate's edge nearer the CE (its TopMetal1 within the plate's width)
+        xl = snap(pl["plate"].right - 0.82) if sd < 0 else snap(pl["plate"].left + 0.82)
+        if k in (1, 2):                         # 1.2 um further in: 1.6 um from the centre bridge
+            xl = snap(xl + sd * 1.2)
+            box(ei, "M5", "M5", xs, ys - 0.25, xl, ys + 0.25)
         else:
-            xl = snap(pl["plate"].right - 0.9) if sd < 0 else snap(pl["plate"].left + 0.9)
             box(ei, "M5", "M5", xs - 0.25 * sd, y_lat - 0.25, xl + 0.25 * sd, y_lat + 0.25)
             box(ei, "M5", "M5", xs - 0.25, ys, xs + 0.25, y_lat - 0.25)
             ys = y_lat
-        box(ei, "M5", "M5", xl - 0.25, y_land, xl + 0.25, ys)
+        box(ei, "M5", "M5", xl - 0.25, y_land, xl + 0.25, ys + (0.25 if k in (1, 2) else 0.0))
         pad(ei, xl, y_land, "M5", "TM1")
-        box(ei, "TM1", "TM1", xl - 0.82, pl["plate"].top - 0.5, xl + 0.82, y_land)
+        box(ei, "TM1", "TM1", xl - 0.82, pl["plate"].top - 0.05, xl + 0.82, y_land)
 
     # ---- B: one Metal1 strap along the four base strips (0.74 um between the devices), a tap down
     # at the centre onto the two RB_U's top contacts, the port's stack on the tap
@@ -875,16 +875,33 @@ def stage1(ly):
     # ---- LD: the load's top contact, a stack, TopMetal1 (3 um) straight up to the top edge
     LD.box("M1", "M1", rl_hi.left, rl_hi.bottom, rl_hi.right, rl_hi.top)
     LD.box("M1", "M1", -1.5, rl_hi.bottom, 1.5, rl_hi.top + 1.4)
-    LD.box("M2", "TM1", -1.5, rl_hi.bottom, 1.5, rl_hi.top + 1.4)
+    LD.box("M2", "M5", -1.5, rl_hi.bottom, 1.5, rl_hi.top + 1.4)
+    LD.box("TM1", "TM1", -0.82, rl_hi.bottom, 0.82, rl_hi.top + 1.4)
 
     # ---- the bypass blocks, each as high as its lower row reaches the CB bases
     y_xb = snap(y_ring + 0.8)
     ur, _ = block("XCX", XCB, xr_in, y_xb, -1)
     ul, _ = block("XCX", XCB, xl_in - 2 * f_cx - 0.8, y_xb, 1)
     for sx, xs, uu in ((-1, x_stack, ul[0][1]), (1, -x_stack, ur[0][0])):
-        fd = uu["plus"]
-        box(XCB, "TM1", "TM1", xs, y_x - 0.82, fd.right if sx > 0 else fd.left, y_x + 0.82)
+        fd, pl_ = uu["plus"], uu["plate"]       # to the plate's middle, as high as its feed
+        box(XCB, "TM1", "TM1", xs, min(y_x - 0.82, fd.bottom), (pl_.left + pl_.right) / 2,
+            max(y_x + 0.82, fd.top))
     y_xtop = y_xb + 2 * f_cx + 0.8
+
+    # ---- the cascode-base bias's devices in the corner under the right bypass block, right of the
+    # C_E row (wired below): the diode XQD at the top left, XR2 under it, XR1 and XR3 to its right,
+    # all turned so that their contacts are on top
+    xc0 = snap(u[3]["ring"].right + 0.6)
+    y_c0 = snap(y_xb - 0.6)                      # the corner's top
+    xq = snap(xc0 + 3.35)
+    yq = snap(y_c0 - 3.78)
+    qd = bjt("XQD", xq, yq)
+    (r2a, r2b), r2_box = res("XR2", R180, xq, qd["box"].bottom - 0.6, 0.5, 1.0)
+    (r1a, r1b), r1_box = res("XR1", R180, qd["box"].right + 0.6, y_c0, 0.0, 1.0)
+    (r3a, r3b), r3_box = res("XR3", R180, r1_box.right + 0.6, y_c0, 0.0, 1.0)
+    r1l, r1r = sorted((r1a, r1b), key=lambda s_: s_.left)
+    r3l, r3r = sorted((r3a, r3b), key=lambda s_: s_.left)
+    r2l, r2r = sorted((r2a, r2b), key=lambda s_: s_.left)
 
     # ---- the VCCA RF units: a row of four along the top edge, two each side of LD, PLUS feeds
     # down, MINUS (grounded) up; TopMetal1 across each pair's gap, Metal5 under LD between the pairs
@@ -897,19 +914,19 @@ def stage1(ly):
     for a, b_ in ((cv[0], cv[1]), (cv[2], cv[3])):
         box(VCCA, "TM1", "TM1", a["plate"].right - 1.0, ymc - 1.5, b_["plate"].left + 1.0, ymc + 1.5)
     for sx, c_ in ((-1, cv[1]), (1, cv[2])):
-        xl = sx * 4.0
+        xl = sx * 4.0                            # 2.36 um from LD's TopMetal1
         box(VCCA, "TM1", "TM1", xl - sx * 0.82, ymc - 0.82, c_["plate"].left + 1.0 if sx > 0 else c_["plate"].right - 1.0, ymc + 0.82)
         pad(VCCA, xl, ymc, "M5", "TM1")
     VCCA.box("M5", "M5", -4.31, ymc - 0.31, 4.31, ymc + 0.31)
-    LD.box("TM1", "TM1", -1.5, rl_hi.bottom, 1.5, y_top)
+    LD.box("TM1", "TM1", -0.82, rl_hi.bottom, 0.82, y_top)     # 1.64 um: the narrowest TopMetal1
     # the VCCA port's tab: from the right inner unit's plate up to the top edge, beside LD
     p2 = cv[2]["plate"]
-    VCCA.box("TM1", "TM1", 3.2, p2.top - 1.0, p2.left + 2.0, y_top)
+    VCCA.box("TM1", "TM1", 3.7, p2.top - 1.0, p2.left + 2.0, y_top)
 
     # ---- the VCCA spine on the right: TopMetal1 from the row's right unit down to the bias corner;
     # the damping resistor across under the spine's right edge (VCCA contact under the spine, VD
     # contact beside it), VD on Metal5 into the bulk block's feeds
-    x_sp = snap(max(ur[0][1]["ring"].right, cv[3]["ring"].right) + 1.4)
+    x_sp = snap(max(ur[0][1]["ring"].right + 1.4, cv[3]["ring"].right + 1.4, r3_box.right + 0.9))
     c3 = cv[3]
     box(VCCA, "TM1", "TM1", c3["plate"].right - 1.0, ymc - 1.5, x_sp + 3.0, ymc + 1.5)
     f_cd = SIZE["XCD"]["w"] + 11.2
@@ -940,19 +957,6 @@ def stage1(ly):
     # top. XCB (TopMetal1 from the block's lower outer plate) to XQD's collector and XR3's left
     # contact; VCCA (TopMetal1 from the spine) to XR1's and XR3's right contacts; Y on Metal2 from
     # XR1's left contact to XQD's emitter and XR2.
-    xc0 = snap(u[3]["ring"].right + 0.6)
-    y_c0 = snap(y_xb - 0.6)                      # the corner's top
-    xq = snap(xc0 + 3.35)
-    yq = snap(y_c0 - 3.78)
-    qd = bjt("XQD", xq, yq)
-    (r2a, r2b), r2_box = res("XR2", R180, xq, qd["box"].bottom - 0.6, 0.5, 1.0)
-    (r1a, r1b), r1_box = res("XR1", R180, qd["box"].right + 0.6, y_c0, 0.0, 1.0)
-    (r3a, r3b), r3_box = res("XR3", R180, r1_box.right + 0.6, y_c0, 0.0, 1.0)
-    if r3_box.right > x_sp - 0.3:
-        sys.exit("layout/core.py: stage1: the bias corner runs into the VCCA spine")
-    r1l, r1r = sorted((r1a, r1b), key=lambda s_: s_.left)
-    r3l, r3r = sorted((r3a, r3b), key=lambda s_: s_.left)
-    r2l, r2r = sorted((r2a, r2b), key=lambda s_: s_.left)
     # XQD: collector and base strips joined on its left, the collector strip stacked up to
     # TopMetal1, and TopMetal1 up to the bypass block's lower outer plate and across to XR3
     qb_, qc_, qe_ = qd["b"], qd["c"], qd["e"]
@@ -964,8 +968,10 @@ def stage1(ly):
     pad(XCB, xq, y_xq, "M2", "TM1", 1.2, 0.64)
     pl_o = ur[0][1]["plate"]
     y_xb2 = snap(y_c0 - 1.2)
-    box(XCB, "TM1", "TM1", xq - 0.82, y_xq - 0.82, xq + 0.82, pl_o.bottom + 1.0)
-    box(XCB, "TM1", "TM1", xq - 0.82, y_xb2 - 0.82, r3l.center().x + 0.82, y_xb2 + 0.82)
+    x_ri = snap(min(max(xq, pl_o.left + 0.92), pl_o.right - 0.92))     # the riser, within the plate
+    box(XCB, "TM1", "TM1", xq - 0.82, y_xq - 0.82, xq + 0.82, y_xb2 + 0.82)
+    box(XCB, "TM1", "TM1", x_ri - 0.82, y_xb2 - 0.82, x_ri + 0.82, pl_o.bottom + 1.0)
+    box(XCB, "TM1", "TM1", min(xq, x_ri) - 0.82, y_xb2 - 0.82, r3l.center().x + 0.82, y_xb2 + 0.82)
     XCB.box("M1", "M1", r3l.left, y_xb2 - 0.82, r3l.right, r3l.top)
     pad(XCB, r3l.center().x, y_xb2, "M2", "TM1", 0.96, 1.0)
     # VCCA: XR1's and XR3's right contacts each stacked to TopMetal1 1.7 um under XCB's bar,
@@ -1020,7 +1026,7 @@ def stage1(ly):
     E.port("TM1", 0.0, y_e_port)
     OUT.port("TM1", 0.0, y_out_port)
     LD.port("TM1", 0.0, snap(y_top - 0.8))
-    VCCA.port("TM1", 5.0, snap(y_top - 0.8))
+    VCCA.port("TM1", 5.5, snap(y_top - 0.8))
     VB1.port("M2", 0.0, snap(y_bot + 0.5), 0.6)
     g = cd[0][1]["ring"]
     GND.port("M1", snap(g.right - 1.0), snap(g.bottom + 10.0))
