@@ -76,4 +76,6 @@ XCD1 VD GND GND cap_rfcmim w=40e-6 l=40e-6     ; 2.4 pF bulk
 XCD2 VD GND GND cap_rfcmim w=40e-6 l=40e-6
 XCD3 VD GND GND cap_rfcmim w=40e-6 l=40e-6
 XCD4 VD GND GND cap_rfcmim w=40e-6 l=40e-6
+* --- wiring: none here. The cell is drawn (layout/core.py, stage1()); every bench simulates its
+*     extraction (signoff/okadualband.toml, [[cell]] stage1), which carries the wiring.
 .ends stage1

@@ -469,3 +469,73 @@ Cw lines of `signoff extract` (extracted), each net's sum to every other node; R
    Magic's extraction of the bare PCell, which the kit's cap_rfcmim model also carries as Cox,
    so the extracted netlist counts it twice); the rest is the bridges, the R_E taps and the
    port pad. The stage's match (Le and the ladder) must be re-tuned on the extracted stage.
+10. **The re-cut (4 x Nx=2, two RE_U a CE, two RB_U, the LD port) and item 9's loss: the floor
+    plan re-drawn.** Cause of item 9's loss: the CE pitch was C_E's place (an 85 um row), so every
+    RF line spanned it. Fix (the drawing now in `stage1()`): the four CE in a tight row (outlines
+    0.85 um apart) with the CB pair 0.85 um above, MID one 6.2 um Metal2 strap from each CE
+    collector into the CB emitter bar over it; B one Metal1 strap along the base strips, fed at its
+    centre by the two RB_U down the gap between the inner C_E units; each R_E pair right under its
+    CE; the four C_E in one row under the devices, mirrored in pairs so that the bottom-plate feeds
+    of u0/u1 and u2/u3 meet across the gaps and E needs one bridge, at the centre, where its port
+    is; each EI a 0.5 um Metal5 line from a stack beside its pair to a TopVia1 above its own plate;
+    the C_X blocks beside the CB pair; the four VCCA units along the top edge with LD (1.64 um
+    TopMetal1) up between them and the VCCA port beside it; the VCCA spine, R_D and the bulk block
+    on the right; the cascode-base bias under the right C_X block; the Metal1 ground plane 3 um from
+    every RF net. 246 x 103 um (25 400 um2; the old cut's 31 100 um2).
+11. **MID in two halves (LVS: 7 npn13G2 against 6, 23 nets against 15).** Cause: each CE
+    collector was strapped only to the CB emitter bar above it, and the two CB are separate
+    devices, so each CB with its two CE made a mid-node of its own. Fix: the two inner CE
+    collector strips joined on Metal1 (5.7 um).
+12. **An EI landing without its TopVia1 (LVS: a C_E top plate alone).** Cause: where the EI's
+    Metal5 (a 0.5 um line, a 0.62 um landing) meets TopMetal1 the window is T-shaped, and the fixed
+    via grid of `Net.draw` has no point in it. Fix: stage one's nets (`ViaNet`) centre their vias
+    in each overlap, in the largest rectangle of one that is not; a 0.3 um rppd contact and a
+    0.44 um collector strip then take a via without a 1 um pad.
+13. **VD and XR2's ground end open (LVS).** Causes: VD's TopMetal1 riser stopped at the upper bulk
+    unit's feed, below its landing from R_D; XR2's ground tab lay inside the resistor's keep-out,
+    where the ground plane does not go. Fixes: the riser up to the landing; the tab out into the
+    gap beside XR1.
+14. **M1.b, M2.b, TM1.b and TM1.a (DRC).** Causes: pieces of one net 0.15-0.27 um apart (XQD's
+    collector pad, XR2's tab), XCB's TopMetal1 bar 1.05 um from the VCCA spine, an EI landing's
+    TopMetal1 0.12 um past its plate's edge. Fixes: one piece each; XCB to XR3's left contact and
+    VCCA to the right ones; every landing within its plate's width.
+15. **The drawing did not survive the re-tune's growth (DRC of scratch variants).** With C_E 1.4 x
+    its side and R_L 1.3 x its length the bias corner, right of the wider C_E row, ran into the VCCA
+    spine; with every MIM 0.7 x, TopMetal1 notches between the XCB link and the C_X block's bars.
+    Fixes: the corner's devices placed first and the spine right of them; the link to its plate's
+    middle, as tall as the feed. C_E 1.4 x with R_L 1.3 x, and every MIM 1.4 x with every resistor
+    1.3 x, pass DRC and LVS; every MIM and resistor 0.7 x passes DRC and fails LVS only on R_D
+    (0.44 um, under the PCell's 0.5 um length).
+16. **E over its target at first; MID misses it (open).** Targets: B, MID, OUT <= 8 fF, E <= 6 fF
+    and each EI <= 4 fF besides the C_E plates' own part. Bare PCells in the same extraction: C_E's
+    bottom plate 3.20 fF to GND and 0.99 fF to its top plate, its top plate 2.12 fF to GND;
+    npn13G2 Nx=8 emitter 3.85 fF, collector 2.26, base 2.08; Nx=2 emitter 1.10, collector 0.59,
+    base 0.54; an RE_U contact 0.24 fF. First cut: B 5.45, E 24.41 (7.65 besides the plates),
+    MID 14.05, OUT 7.31, EI 4.12 / 3.67 / 3.67 / 4.08 fF besides the plate. Cause of E's excess:
+    3.2 fF of E-to-EI beyond the plates' own, where an inner CE's E stub ran 0.7 um beside its EI's
+    Metal5 and where the landings' TopMetal1 crossed 1.46 um of bottom plate. Fixes, one at a time:
+    the inner CE's E stubs onto the centre bridge, 4 um from their EI (E 6.60 fF); landings 0.05 um
+    into the top plate, smaller E stacks, a 1.2 um bridge (6.09); the bridge along the plates' top
+    edge, the inner landings 1.6 um from it (5.93). MID's straps 0.69 um off the CE emitter bars
+    saved 0.4 fF. Now (signoff extract, each net's sum to every other node): B 5.45, E 22.70 (5.93
+    besides the plates' 16.76), MID 13.68, OUT 7.30, EI1-EI4 7.04 / 6.22 / 6.22 / 7.01 (3.94 /
+    3.11 / 3.11 / 3.90 besides the plate's 3.11), LD 8.16 fF (1.70 of it to VCCA). Open: MID's
+    devices alone give 10.06 fF (the CB emitter bars 7.7); the four straps (1 um Metal2 for 1.5 mA
+    each), the inner join and the bleeder's tap add 3.6 fF.
+17. **The extracted stage at tt (sparam and noise, tt, no samples; stage two's schematic in every
+    run).** Stage one / esd_half: both schematic (`--schematic`): s11_24 -7.73, s11_60 -8.29 dB,
+    gain 20.08 / 13.09 dB, NF 2.75 / 4.75 dB, K 90.5; stage one schematic, esd_half extracted:
+    -7.29, -8.81, 19.90 / 12.80, 2.68 / 4.95, K 106; both extracted: -7.45, -7.09, 19.31 / 11.70,
+    2.70 / 5.80, K 39.3. So the drawing costs 1.1 dB of gain_60 and 0.85 dB of NF_60 (the old one
+    3.2 and 2.9 dB); every row holds at tt, s11_60 by 0.09 dB; ripple_60 (stretch) 2.94 dB (1.62 dB
+    on the schematic). Scratch runs with stage one's extracted netlist in place of its schematic
+    (`--schematic`, esd_half schematic): as extracted gain_60 12.04 dB, s11_60 -6.51 dB, NF_60
+    5.56 dB; with the C_E plates' own parts taken out (4 x 3.20 fF from E, 2.12 fF from each EI)
+    13.69 dB, -7.73 dB, 4.93 dB. What is left of the loss is the C_E bottom plates, which the
+    kit's cap_rfcmim model already carries (item 9) and the extraction counts again. Other corners
+    not run.
+
+Trap met on the way, not a design failure: two `signoff sim` runs started at once from one
+worktree on two configurations (okadualband.toml and a scratch copy) left one run's output folder
+missing, and its log named stage one as a schematic with NF_60 5.60 dB; run alone it read 5.80 dB
+(extracted). Cause not found; the runs here were then made one at a time.
