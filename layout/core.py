@@ -649,7 +649,12 @@ def stage1(ly):
         """A stack from metal lo to hi centred at (x, y): w x h on Metal2-Metal5 (at least 0.62 on
         Metal5 under TopMetal1), 1.64 um square on TopMetal1."""
         for m in ORDER[ORDER.index(lo):ORDER.index(hi) + 1]:
-            a, b = (1.64, 1.64) if m == "TM1" else ((max(w, 0.62), max(h, 0.62)) if m == "M5" and hi == "TM1" else (w, h))
+            if m == "TM1":
+                a, b = 1.64, 1.64
+            elif m == "M5" and hi == "TM1":
+                a, b = max(w, 0.62), max(h, 0.62)
+            else:
+                a, b = w, h
             box(net, m, m, x - a / 2, y - b / 2, x + a / 2, y + b / 2)
 
     def res(name, turn, x, y, ax=0.0, ay=0.0):
@@ -915,7 +920,8 @@ def stage1(ly):
         box(VCCA, "TM1", "TM1", a["plate"].right - 1.0, ymc - 1.5, b_["plate"].left + 1.0, ymc + 1.5)
     for sx, c_ in ((-1, cv[1]), (1, cv[2])):
         xl = sx * 4.0                            # 2.36 um from LD's TopMetal1
-        box(VCCA, "TM1", "TM1", xl - sx * 0.82, ymc - 0.82, c_["plate"].left + 1.0 if sx > 0 else c_["plate"].right - 1.0, ymc + 0.82)
+        xp = c_["plate"].left + 1.0 if sx > 0 else c_["plate"].right - 1.0
+        box(VCCA, "TM1", "TM1", xl - sx * 0.82, ymc - 0.82, xp, ymc + 0.82)
         pad(VCCA, xl, ymc, "M5", "TM1")
     VCCA.box("M5", "M5", -4.31, ymc - 0.31, 4.31, ymc + 0.31)
     LD.box("TM1", "TM1", -0.82, rl_hi.bottom, 0.82, y_top)     # 1.64 um: the narrowest TopMetal1
@@ -939,7 +945,8 @@ def stage1(ly):
     VD.box("M1", "M1", d_d.left, d_d.bottom, d_d.right, d_d.top)
     VD.box("M2", "M5", d_d.left - 0.16, d_d.bottom, d_d.right + 0.16, d_d.top)
     x_cd = snap(max(rd_box.right, x_sp + 3.0 + 1.7 + 1.64) + 1.0)
-    cd = [[mim("XCD", R0, x_cd + c * (f_cd + 0.8), y_cd + r * (f_cd + 0.8)) for c in range(2)] for r in range(2)]
+    cd = [[mim("XCD", R0, x_cd + c * (f_cd + 0.8), y_cd + r * (f_cd + 0.8)) for c in range(2)]
+          for r in range(2)]
     for r in range(2):
         a, b_ = cd[r]
         ym = (a["plus"].bottom + a["plus"].top) / 2
@@ -947,7 +954,8 @@ def stage1(ly):
     xv = snap(x_sp + 3.0 + 1.7 + 0.82)          # VD's TopMetal1 riser, 1.7 um right of the spine
     box(VD, "M5", "M5", d_d.left - 0.16, snap(ymc - 0.5), xv + 0.5, snap(ymc + 0.5))
     pad(VD, xv, ymc, "M5", "TM1")
-    box(VD, "TM1", "TM1", xv - 0.82, cd[0][0]["plus"].bottom, xv + 0.82, max(cd[1][0]["plus"].top, ymc + 0.82))
+    box(VD, "TM1", "TM1", xv - 0.82, cd[0][0]["plus"].bottom, xv + 0.82,
+        max(cd[1][0]["plus"].top, ymc + 0.82))
     for r in range(2):
         p_ = cd[r][0]["plus"]
         box(VD, "TM1", "TM1", xv - 0.82, p_.bottom, p_.left + 1.0, p_.top)
