@@ -2,7 +2,8 @@
 #
 #   make demo                      the main job: the whole chain at typical (calibration, then
 #                                  24 and 60 GHz tones), printing the gains and the calibrated code
-#   make test                      the tests: signoff run whole, the project's own tests, the pending list
+#   make test                      the tests: signoff run on every configuration (the drawn cells, then the
+#                                  whole), the project's own tests, the pending list
 #   make bench B=sparam C=slow_hot one bench at one corner (signoff sim; not a sign-off)
 #   make iref-sweep                DR-4, DR-13: IREF across one LSB at tt and fast_cold (recorded, failures too)
 #   make cal-mismatch              cal over 16 fixed seeds at slow_hot and fast_cold (recorded, failures too)
@@ -14,6 +15,7 @@
 
 SHELL   := /bin/bash
 CONFIG  := signoff/okadualband.toml
+DRAWN   := esd_half stage1 stage2
 VENV    := build/venv
 BENCHES := esdcap sparam noise p1db cal chain
 CORNERS := tt slow_hot slow_cold fast_hot fast_cold
@@ -44,8 +46,10 @@ check-names:
 	@case " $(BENCHES) " in *" $(B) "*) ;; *) echo "make: unknown bench '$(B)'; the benches are: $(BENCHES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(C) "*) ;; *) echo "make: unknown corner '$(C)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
+# every configuration in signoff/: the drawn cells first (drc, lvs, pex, their rows), then the whole
 test: setup
 	@status=0; \
+	for c in $(DRAWN); do signoff run signoff/$$c.toml || status=1; done; \
 	signoff run $(CONFIG) || status=1; \
 	python3 -m pytest -q -rA tests || status=1; \
 	$(MAKE) --no-print-directory pending; \
