@@ -3,9 +3,11 @@
 * VCCA: the corner's supply through the pin model. The bias line: a copy of bias_dac's master
 * (npn13G2 Nx=1, RE_U emitter unit, 4 x RB_U feed, diode-connected) fed by a DC current swept
 * from 0 to 1.0 mA (the top code with the half unit is ~0.83 mA at tt, 63.5 units), into stage
-* two's tap (4 x TAP_U), as bias_dac drives VB2. Loads as in the amplifier: OUT (RFOUT, MIM-
-* coupled) into 50 ohm; IN fed through Lp from stage one's collector node, here a 126 ohm rppd from
-* VCCA like stage one's load (at DC the equaliser input is MIM-coupled to the base).
+* two's tap (3 x TAP_U), as bias_dac drives VB2. Loads as in the amplifier (cells/lna.spice): the
+* load's top LD fed from VCCA through the shunt-peaking inductor (ind_q12, 161 pH); OUT (RFOUT,
+* MIM-coupled) into 50 ohm; IN fed through Lp (221.2 pH) from stage one's collector node, here
+* stage one's load (126 ohm rppd) under its own peaking inductor (385 pH) from VCCA (at DC the
+* equaliser input is MIM-coupled to the base).
 * Prints vce_max_v (over every device and the whole sweep) and each device's own highest V_CE.
 .include benches/include/supply_pin.inc
 .include cells/ind_q12.spice
@@ -13,22 +15,23 @@ vsa vcca_s 0 {vdd}
 xpa vcca_s vcca supply_pin
 vsl vddl_s 0 {vddl}
 xpl vddl_s vddl supply_pin
-* bias line: bench copy of bias_dac's master and stage one's tap
+* bias line: bench copy of bias_dac's master and stage two's tap
 idac vddl bl dc 0
 xqm bl bm em 0 npn13G2 Nx=1
-xrbm1 bl bm1 0 rppd w=0.5u l=15.478u
-xrbm2 bm1 bm2 0 rppd w=0.5u l=15.478u
-xrbm3 bm2 bm3 0 rppd w=0.5u l=15.478u
-xrbm4 bm3 bm 0 rppd w=0.5u l=15.478u
-xrem em 0 0 rppd w=1u l=1.284u
+xrbm1 bl bm1 0 rppd w=0.5u l=15.48u
+xrbm2 bm1 bm2 0 rppd w=0.5u l=15.48u
+xrbm3 bm2 bm3 0 rppd w=0.5u l=15.48u
+xrbm4 bm3 bm 0 rppd w=0.5u l=15.48u
+xrem em 0 0 rppd w=1u l=0.765u
 xrv2a bl vb2 0 rppd w=4u l=0.964u
 xrv2b bl vb2 0 rppd w=4u l=0.964u
 xrv2c bl vb2 0 rppd w=4u l=0.964u
-xrv2d bl vb2 0 rppd w=4u l=0.964u
 * the device under test and its loads
-xrl1 vcca out1 0 rppd w=8e-6 l=3.653e-6
-xlp out1 in ind_q12 L=319p
-xdut in rfout vb2 vcca 0 stage2
+xll1 vcca ld1 ind_q12 L=385p
+xrl1 ld1 out1 0 rppd w=8e-6 l=3.8e-6
+xlp out1 in ind_q12 L=221.2p
+xll2 vcca ld ind_q12 L=161p
+xdut in rfout ld vb2 vcca 0 stage2
 rout rfout 0 50
 .control
 save vsa#branch v(vcca) v(xdut.c2) v(xdut.mid) v(xdut.xcb) v(xdut.y) v(xdut.ei1) v(xdut.ei2) v(xdut.ei3) v(xdut.ei4) v(bl)

@@ -263,264 +263,445 @@ def ground_plane(top, gnd, others, margin=1.0):
     gnd.region("M1", "M1", plane)
 
 
+# ---- stage two, re-drawn compact and low in RF wiring capacitance: its own helpers ---------------
+
+# Via cuts of stage two, a centred array in each overlap of two metals of a net: (layer, size,
+# space, enclosure by the lower metal, by the upper). Via1-4 keep 0.06 um of metal round them (the
+# 0.05 endcap rule on every side), TopVia1 0.12 um of Metal5 (TV1.c 0.10) and 0.42 of TopMetal1.
+S2_VIAS = {"M1": (19, 0.19, 0.29, 0.06, 0.06), "M2": (29, 0.19, 0.29, 0.06, 0.06),
+           "M3": (49, 0.19, 0.29, 0.06, 0.06), "M4": (66, 0.19, 0.29, 0.06, 0.06),
+           "M5": (125, 0.42, 0.42, 0.12, 0.42)}
+S2_PAD = {"M1": 0.8, "M2": 0.8, "M3": 0.8, "M4": 0.8, "M5": 0.8, "TM1": 1.64}  # a via stack's pads
+
+
+class S2Net(Net):
+    """A net of stage two: its boxes on the 5 nm grid, its vias a centred array inside each overlap
+    of two of its metals (so a 0.44 um device strip takes one row of Via1)."""
+
+    def box(self, lo, hi, x1, y1, x2, y2):
+        return super().box(lo, hi, snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+    def pad(self, lo, hi, x, y):
+        """A via stack from metal lo to hi centred at (x, y): each metal its pad of S2_PAD."""
+        for m in ORDER[ORDER.index(lo):ORDER.index(hi) + 1]:
+            h = S2_PAD[m] / 2
+            self.box(m, m, x - h, y - h, x + h, y + h)
+        return self
+
+    def draw(self):
+        ly = self.top.layout()
+        um = lambda v: round(v / ly.dbu)  # noqa: E731
+        g = um(0.005)
+        for m in ORDER:
+            self.metal[m].merge()
+        for lower, upper in zip(ORDER, ORDER[1:]):
+            layer, size, space, e_lo, e_up = S2_VIAS[lower]
+            fits = (self.metal[lower].sized(-um(e_lo)) & self.metal[upper].sized(-um(e_up))).merged()
+            s, p = um(size), um(size + space)
+            cuts = pya.Region()
+            for poly in fits.each():
+                b = poly.bbox()
+                if b.width() < s or b.height() < s:
+                    continue
+                nx, ny = (b.width() - s) // p + 1, (b.height() - s) // p + 1
+                x0 = b.left + (b.width() - s - (nx - 1) * p) // 2 // g * g
+                y0 = b.bottom + (b.height() - s - (ny - 1) * p) // 2 // g * g
+                for i in range(nx):
+                    for j in range(ny):
+                        cuts.insert(pya.Box(x0 + i * p, y0 + j * p, x0 + i * p + s, y0 + j * p + s))
+            self.top.shapes(ly.layer(layer, 0)).insert(cuts.inside(fits))
+        for m in ORDER:
+            self.top.shapes(ly.layer(METALS[m], 0)).insert(self.metal[m])
+
+
+def s2_array(top, net, gnd, w, x0, y0, cols, rows, spine):
+    """cols x rows cap_rfcmim units of side w, their rings 0.8 um apart, the array's lower left
+    corner at (x0, y0). Every PLUS feed faces down onto its own lower ring band; one TopMetal1 bar
+    over the lower bands of each row, and a spine over the side bands of the column on the spine
+    side ("left" or "right"), join them into net; the upper bands stay free of TopMetal1. Each
+    MINUS feed (up) is stacked down to its ring, and the rings join gnd. Returns the outline."""
+    first = mim(top, w, x0, y0, "down")
+    pitch = first["box"].width() + 0.8
+    units = [first] + [mim(top, w, x0 + c * pitch, y0 + r * pitch, "down")
+                       for r in range(rows) for c in range(cols) if (r, c) != (0, 0)]
+    out = pya.DBox(x0, y0, x0 + cols * pitch - 0.8, y0 + rows * pitch - 0.8)
+    for u in units:
+        m = u["minus"]
+        gnd.region("M1", "M1", u["ring"])
+        gnd.box("M1", "M5", m.left, m.bottom, m.right, m.top)
+    for r in range(rows):
+        net.box("TM1", "TM1", out.left, y0 + r * pitch, out.right, y0 + r * pitch + BAND)
+    xs = out.left if spine == "left" else out.right - BAND
+    net.box("TM1", "TM1", xs, out.bottom, xs + BAND, out.bottom + (rows - 1) * pitch + BAND)
+    return out
+
+
+def s2_plane(top, gnd, rf, others, clear=3.0):
+    """GND on Metal1 over the cell but its devices, the insides of the MIM rings and the other
+    nets: clear of every RF net's wiring (any metal, seen from above) by clear um and of the other
+    nets' Metal1 by 0.8 um (bias and supply lines may run over it); 2 x 2 um holes on a 16 um grid
+    where it is wider than 30 um (Slt.c), each at least 1 um from a device and inside the plane.
+    Only the pieces that touch GND's own Metal1 (the MIM rings, the grounded contacts) are kept."""
+    ly = top.layout()
+    um = lambda v: round(v / ly.dbu)  # noqa: E731
+    plane = pya.Region(top.bbox())
+    keep = pya.Region()
+    for inst in top.each_inst():
+        box, name = inst.bbox(), inst.cell.basic_name()
+        if name == "npn13G2":
+            keep.insert(box.enlarged(um(0.6), um(0.6)))
+        elif name == "rppd":
+            keep.insert(box.enlarged(um(0.5), um(0.5)))
+        elif name == "rfcmim":
+            keep.insert(box.enlarged(um(-BAND), um(-BAND)))
+    for net in rf:
+        for m in ORDER:
+            keep += net.metal[m].sized(um(clear))
+    for net in others:
+        keep += net.metal["M1"].sized(um(0.8))
+    plane -= keep
+    plane = plane.sized(um(-0.5)).sized(um(0.5))
+    box, holes = plane.bbox(), pya.Region()
+    for x in range(box.left, box.right, um(16)):
+        for y in range(box.bottom, box.top, um(16)):
+            holes.insert(pya.Box(x + um(7), y + um(7), x + um(9), y + um(9)))
+    devices = pya.Region([inst.bbox() for inst in top.each_inst()])
+    plane -= holes.not_interacting(devices.sized(um(1.0))).inside(plane.sized(um(-1.0)))
+    plane = plane.sized(um(-0.5)).sized(um(0.5))
+    gnd.region("M1", "M1", plane.interacting(gnd.metal["M1"]))
+
+
 def stage2(ly):
-    """Stage two of the LNA (cells/stage2.spice): the interstage equaliser (R_EQ || C_EQ, then C_C
-    into the bases), four common-emitter npn13G2 (Nx = 4) with their R_E || C_E, the common-base
-    pair (Nx = 8), its base bias and bypass, the load, the output MIM and the VCCA decoupling.
+    """Stage two of the LNA (cells/stage2.spice), drawn for the least RF wiring capacitance.
 
-    The signal runs up the middle (x = 0): IN at the bottom, the equaliser, C_C, the base net B2
-    up a Metal5 channel to the row of four CE, MID to the CB pair above them, C2 up to C_O and
-    OUT at the top. Beside the CB row the cascode-base bypass (two 2 x 2 arrays of C_X); R_L right
-    of C_O, the VCCA RF decoupling (2 x 2 C_V) right over R_L's top and the damped bulk branch
-    (R_D, 2 x 2 C_D) above that; the base bias of the CB (R3, the diode XQD, R1, R2) right of the
-    bypass array. A Metal1 ground plane fills the cell between the devices."""
-    # Every device size (cells/stage2.spice), name -> PCell parameters in um. The values that the
-    # re-tune moves (R_L and R_EQ length, C_E, C_EQ, C_C and C_O side) are placed with room for
-    # GROW times their value: a MIM 40 % larger in side, a resistor 30 % longer still fits, with
-    # every place below computed from this table (checked with all six grown, and all six at 0.7
-    # times their value: DRC and LVS clean). rppd lengths are drawn on the 5 nm grid (res).
+    The core is two rows in the middle: the four common-emitter npn13G2 in a tight row (their
+    outer rings shared), the common-base pair right above them (MID a 5 um hop on Metal2), the
+    load R_L drawn as two parallel halves right above the CB pair (each CB's collector current
+    straight up into its half; LVS merges them), C_O above that and OUT at the top edge. Under the
+    row C_C, its top plate fed up through the middle into one Metal1 strap along the four bases,
+    and under C_C the equaliser (C_EQ, R_EQ) and IN at the bottom. Each emitter runs down on Metal2
+    to its R_E units, which return into C_C's ring; the outer two C_E sit at the row's ends, the
+    inner two below them, each fed on one metal. Around the core: the base feed (left) and the
+    bleeder (right) in the channels beside C_C, the CB base bypass at both ends of the CB pair,
+    the VCCA units at the top right with the LD and VCCA ports side by side on the top edge, the
+    damped bulk branch and the CB base bias beside them. The Metal1 ground plane fills the cell
+    but keeps clear of all RF wiring."""
+    # Every device size (cells/stage2.spice), name -> PCell parameters in um; "n" is the number of
+    # parallel units. The values that the re-tune moves (R_L and R_EQ length, C_E, C_EQ, C_C and
+    # C_O side) may grow by GROW (a MIM 40 % in side, a resistor 30 % in length): every place below
+    # is computed from this table, and the drawing was checked with all six grown (drc, lvs).
     SIZE = {
-        "XREQ": {"w": 2.0, "l": 20.44},    # R_EQ 2.3 kohm
-        "XCEQ": {"w": 6.716},              # C_EQ ~46 fF
-        "XCC": {"w": 25.25},               # C_C 0.6 pF
-        "XRB": {"w": 0.5, "l": 15.478},    # RB_U 8 kohm, four in parallel
-        "XQ": {"Nx": 4},                   # CE, four instances
-        "XRE": {"w": 1.0, "l": 1.284},     # RE_U 400 ohm, four in parallel per CE
-        "XCE": {"w": 6.336},               # C_E ~70 fF per CE
-        "XQC": {"Nx": 8},                  # CB, two instances
-        "XQD": {"Nx": 1},                  # the CB base's diode
-        "XR1": {"w": 1.0, "l": 41.0},      # 10.5 kohm
-        "XR2": {"w": 1.0, "l": 30.27},     # 7.8 kohm
-        "XR3": {"w": 1.0, "l": 78.04},     # 20 kohm
-        "XCX": {"w": 10.0},                # CB base bypass, eight units
-        "XRBL": {"w": 1.0, "l": 38.89},    # 10 kohm bleeder
-        "XRL": {"w": 10.0, "l": 3.2},      # R_L 100 ohm
-        "XCO": {"w": 23.15},               # C_O 0.6 pF
-        "XCV": {"w": 20.0},                # VCCA RF decoupling, four units
-        "XRD": {"w": 20.0, "l": 0.63},     # 11.7 ohm damping
-        "XCD": {"w": 40.0},                # bulk, four units
+        "XREQ": {"w": 2.0, "l": 20.44},            # R_EQ 2.3 kohm
+        "XCEQ": {"w": 6.716},                      # C_EQ ~46 fF
+        "XCC": {"w": 25.25},                       # C_C 0.6 pF
+        "XRB": {"w": 0.5, "l": 15.48, "n": 3},     # RB_U 8 kohm
+        "XQ": {"Nx": 3},                           # CE, four instances
+        "XRE": {"w": 1.0, "l": 0.765, "n": 3},     # RE_U 267 ohm, per CE
+        "XCE": {"w": 6.336},                       # C_E ~70 fF per CE
+        "XQC": {"Nx": 8},                          # CB, two instances
+        "XQD": {"Nx": 1},                          # the CB base's diode
+        "XR1": {"w": 1.0, "l": 41.0},              # 10.5 kohm
+        "XR2": {"w": 1.0, "l": 30.27},             # 7.8 kohm
+        "XR3": {"w": 1.0, "l": 78.04},             # 20 kohm
+        "XCX": {"w": 10.0, "n": 8},                # CB base bypass units
+        "XRBL": {"w": 1.0, "l": 38.89},            # 10 kohm bleeder
+        "XRL": {"w": 10.0, "l": 3.2},              # R_L 100 ohm, drawn as two halves of w / 2
+        "XCO": {"w": 23.15},                       # C_O 0.6 pF
+        "XCV": {"w": 20.0, "n": 4},                # VCCA RF decoupling units
+        "XRD": {"w": 20.0, "l": 0.63},             # 11.7 ohm damping
+        "XCD": {"w": 40.0, "n": 4},                # bulk units
     }
-    GROW = {"XREQ": 1.3, "XRL": 1.3, "XCE": 1.4, "XCEQ": 1.4, "XCC": 1.4, "XCO": 1.4}
+    GROW = {"XREQ": 1.3, "XRL": 1.3, "XCE": 1.4, "XCEQ": 1.4, "XCC": 1.4, "XCO": 1.4}  # noqa: F841
+    return _stage2(ly, SIZE)
 
-    def ring_max(name):  # the widest ring outline the re-tune may ask for
-        return snap(SIZE[name]["w"] * GROW.get(name, 1.0) + 2 * 5.6)
 
+def _stage2(ly, S):
+    """Stage two drawn from the size table S (stage2's SIZE, or a grown copy of it)."""
     top = ly.create_cell("stage2")
-    N = {name: Net(top, name) for name in
-         ("IN", "NEQ", "B2", "VB2", "MID", "XCB", "Y", "C2", "OUT", "VCCA", "VD", "GND",
+    N = {name: S2Net(top, name) for name in
+         ("IN", "NEQ", "B2", "VB2", "MID", "XCB", "Y", "C2", "LD", "OUT", "VCCA", "VD", "GND",
           "EI1", "EI2", "EI3", "EI4")}
-    gnd = N["GND"]
+    gnd, b2, mid, xcb, c2, ld, vcca = (N[n] for n in ("GND", "B2", "MID", "XCB", "C2", "LD", "VCCA"))
 
-    # ---- the CE row: four Nx = 4 at y = 0, collectors up, bases down, one pitch P apart: the
-    # widest C_E ring under each one plus 0.8 um. Each emitter runs straight down on Metal2 to its
-    # four R_E units and its C_E, alike for all four (the same R_E, C_E and paths).
-    P = int((ring_max("XCE") + 0.8) * 10 + 0.999) / 10
-    xs = [(k - 1.5) * P for k in range(4)]
-    off = (SIZE["XQ"]["Nx"] - 1) * 1.85 / 2  # the emitters' middle from the device's origin
-    ce = [npn(top, SIZE["XQ"]["Nx"], x - off, 0.0) for x in xs]
-    y_ret = -6.9            # top of the R_E units' upper contacts
-    y_cem = -10.4           # top of the C_E rings, which grow down
+    def outline(name, params):  # a kit cell's outline (its pSD), placed at the origin
+        return ly.create_cell(name, "SG13_dev", params).dbbox()
+
+    RING = 0.9  # an npn13G2's outer pSD ring (0.9 um, the Activ ring 0.2 inside it): neighbours share it
+
+    # ---- the CE row at y = 0: four npn13G2, collectors up, bases down, their rings shared
+    nq = S["XQ"]["Nx"]
+    bq = outline("npn13G2", {"Nx": nq})
+    pce = snap(bq.width() - RING)
+    xs = [snap((k - 1.5) * pce) for k in range(4)]                 # the emitters' middles
+    ce = [npn(top, nq, snap(x - (nq - 1) * 0.925), 0.0) for x in xs]
+
+    # ---- the CB pair right above, its lower ring on the CE row's upper ring
+    nc = S["XQC"]["Nx"]
+    bc = outline("npn13G2", {"Nx": nc})
+    ycb = snap(bq.top - bc.bottom - RING)
+    xb = [snap(-(bc.width() - RING) / 2), snap((bc.width() - RING) / 2)]
+    cb = [npn(top, nc, snap(x - (nc - 1) * 0.925), ycb) for x in xb]
+
+    # ---- MID: each CE collector strip up into the CB emitter bar above it, Metal2 3 um wide
+    for x, q in zip(xs, ce):
+        e = cb[0 if x < 0 else 1]["e"]
+        mid.box("M1", "M1", x - 1.5, q["c"].bottom, x + 1.5, q["c"].top)
+        mid.box("M2", "M2", x - 1.5, q["c"].bottom + 0.05, x + 1.5, e.bottom + 0.3)
+    mid.box("M1", "M1", ce[1]["c"].right, ce[1]["c"].bottom, ce[2]["c"].left, ce[1]["c"].top)  # both halves
+
+    # ---- XCB: the two CB base strips joined in line; at each outer end a stack to TopMetal1
+    b0, b1 = cb[0]["b"], cb[1]["b"]
+    yx = snap(b0.center().y)
+    xcb.box("M1", "M1", b0.left, b0.bottom, b1.right, b0.top)
+    xcb.box("M1", "M1", b0.right, b0.bottom - 0.26, b1.left, b0.top)
+    xs_st = snap(bq.right - (nq - 1) * 0.925 + xs[3] + 1.15)      # stacks 1.15 um out of the CE row
+    for sx in (-1, 1):
+        end = b0.left if sx < 0 else b1.right
+        xcb.box("M1", "M1", end, yx - 0.25, sx * xs_st, yx + 0.12)
+        xcb.pad("M1", "TM1", sx * xs_st, yx)
+
+    # ---- C2: the CB collector strips joined in line; R_L as two halves of w/2, one right above
+    # each CB, its lower contact on a Metal2 bridge from that CB's collector strip
+    c0, c1 = cb[0]["c"], cb[1]["c"]
+    for q in cb:
+        c2.box("M1", "M1", q["c"].left, q["c"].bottom, q["c"].right, q["c"].top)
+    c2.box("M1", "M1", c0.right, c0.bottom, c1.left, c0.top)
+    wl, ll = S["XRL"]["w"] / 2, S["XRL"]["l"]
+    y_rl = snap(ycb + bc.top - 0.2 + 0.35 + 0.43)                  # poly 0.35 um over the CB ring
+    heads = []
+    for x, q in zip(xb, cb):
+        lo, hi = res(top, wl, ll, x - wl / 2, y_rl)
+        heads.append(hi)
+        c2.box("M1", "M1", lo.left, lo.bottom - 0.1, lo.right, lo.top + 0.1)
+        c2.box("M2", "M2", lo.left + 0.3, q["c"].bottom + 0.05, lo.right - 0.3, lo.top + 0.1)
+
+    # ---- LD: the upper contacts on one bus, Metal2-Metal4 (4.5 mA a half), out to the right into
+    # the channel beside C_O, where TopMetal1 takes it up to the top edge
+    for hi in heads:
+        ld.box("M1", "M1", hi.left, hi.bottom - 0.1, hi.right, hi.top + 0.1)
+    y_bus = snap(heads[0].bottom - 0.1)
+    x_ch = snap(max(S["XCO"]["w"] / 2 + 5.6, heads[1].right) + 1.0)  # the LD channel's left edge
+    ld.box("M2", "M4", heads[0].left + 0.3, y_bus, x_ch + 2.5, y_bus + 1.6)
+    ld.box("M5", "M5", x_ch, y_bus, x_ch + 2.5, y_bus + 2.5)
+    ld.box("TM1", "TM1", x_ch, y_bus, x_ch + 2.5, y_bus + 2.5)
+
+    # ---- C_O above, its PLUS feed down; a Metal5 stub from the feed down to the CB collectors'
+    # link (it crosses the LD bus on Metal5); OUT (its MINUS) at the top
+    y_co = snap(y_bus + 1.6 + 1.0)
+    co = mim(top, S["XCO"]["w"], 0.0, y_co, "down", 0.5, 0.0)
+    gnd.region("M1", "M1", co["ring"])
+    p = co["plus"]
+    c2.box("M5", "TM1", p.left, p.bottom, p.right, p.top)
+    yc2 = snap(c0.center().y)
+    c2.box("M5", "M5", -0.5, yc2, 0.5, p.top)
+    c2.pad("M1", "M5", 0.0, yc2)
+    N["OUT"].box("M5", "M5", co["minus"].left, co["minus"].bottom, co["minus"].right, co["minus"].top)
+
+    # ---- the R_E units under each CE (n side by side, 1.82 um apart), upper contacts EI, lower
+    # contacts into C_C's ring just below; each emitter bar down on Metal2 to a Metal1 bar on the
+    # upper contacts
+    wre, lre, nre = S["XRE"]["w"], S["XRE"]["l"], S["XRE"]["n"]
+    y_re = snap(bq.bottom + 0.2 - 0.3 - 0.43 - lre)                # poly 0.3 um under the CE ring
+    y_cc = snap(y_re - 0.61 - 0.03 - 0.32)                          # C_C's ring: pSD 0.32 um under R_E's
+    bars = []
     for k, (x, q) in enumerate(zip(xs, ce)):
         ei = N[f"EI{k + 1}"]
-        ei.box("M2", "M2", x - 1.0, y_ret - 0.3, x + 1.0, q["e"].top - 0.1)     # emitter strap
-        rl = SIZE["XRE"]["l"]
-        for dx in (-3.5, -1.5, 0.5, 2.5):   # four RE_U side by side, 2 um apart, under the strap
-            lo, hi = res(top, SIZE["XRE"]["w"], rl, x + dx, y_ret - 0.43 - rl)
-            gnd.box("M1", "M1", lo.left, y_cem - 1.0, lo.right, lo.top)         # down to the C_E ring
-        ei.box("M1", "M2", x - 3.48, y_ret - 0.3, x + 3.48, y_ret + 0.7)       # over the upper contacts
-        cap = mim(top, SIZE["XCE"]["w"], x, y_cem, "up", 0.5, 1.0)              # C_E, top plate up to EI
-        ei.box("M3", "TM1", x - 1.05, y_ret - 1.0, x + 1.05, y_ret + 1.1)
-        ei.box("TM1", "TM1", x - 1.5, cap["plus"].bottom, x + 1.5, y_ret + 1.1)
-        gnd.region("M1", "M1", cap["ring"])
-        stack(gnd, cap["minus"], "M1", "M5")
+        units = [res(top, wre, lre, x + (i - (nre - 1) / 2) * 1.82 - wre / 2, y_re) for i in range(nre)]
+        for lo, hi in units:
+            gnd.box("M1", "M1", lo.left, y_cc - 0.5, lo.right, lo.top)
+        hl, hr = units[0][1], units[-1][1]
+        bar = pya.DBox(hl.left, hl.bottom - 0.1, hr.right, hl.top + 0.1)
+        bars.append(bar)
+        ei.box("M1", "M1", bar.left, bar.bottom, bar.right, bar.top)
+        ei.box("M2", "M2", x - 1.0, bar.bottom, x + 1.0, q["e"].top - 0.1)
 
-    # ---- B2, an H on Metal5 (1 um): the channel from C_C feeds a trunk under the row in its
-    # middle; at each pair's gap (x = -P, +P) a riser to a branch under the two bases that face
-    # that gap, each met by a small stack at its base strip's end. Every base sees the same path
-    # from C_C (trunk P, riser, half a branch); no Metal1 wiring, which costs the most per um.
-    b2 = N["B2"]
-    y_br = -2.45            # bottom of the branches and of the stacks at the base ends
-    y_b2 = -4.4             # bottom of the trunk
-    for qa, qb, xg in ((ce[0], ce[1], -P), (ce[2], ce[3], P)):
-        for q, sd in ((qa, 1), (qb, -1)):   # the end of each base strip that faces the gap
-            xe = q["b"].right if sd > 0 else q["b"].left
-            pad = pya.DBox(min(xe - sd * 0.2, xe + sd * 0.8), y_br, max(xe - sd * 0.2, xe + sd * 0.8), y_br + 1.0)
-            b2.box("M1", "M1", pad.left, pad.bottom, pad.right, q["b"].top)
-            stack(b2, pad, "M1", "M5")
-        b2.box("M5", "M5", qa["b"].right - 0.2, y_br, qb["b"].left + 0.2, y_br + 1.0)    # branch
-        b2.box("M5", "M5", xg - 0.5, y_b2, xg + 0.5, y_br + 1.0)                        # riser
-    b2.box("M5", "M5", -P - 0.5, y_b2, P + 0.5, y_b2 + 1.0)                              # trunk
-
-    # ---- the base feed (4 x RB_U) across under the row, left of the channel: B2 ends at the
-    # channel, VB2 ends at the left, where the port is.
-    y_rb = snap(y_cem - ring_max("XCE") - 1.2)    # 1.2 um under the widest C_E ring
-    rbs = [res(top, SIZE["XRB"]["w"], SIZE["XRB"]["l"], -2.6, y_rb - 0.7 - 1.4 * i, across=True)
-           for i in range(4)]
-    lo_y, hi_y = rbs[-1][0].bottom, rbs[0][0].top
-    ym = snap((lo_y + hi_y) / 2)
-    b2.box("M1", "M1", rbs[0][1].left, lo_y, rbs[0][1].right, hi_y)
-    b2.box("M1", "M1", rbs[0][1].left, ym - 0.5, 0.5, ym + 0.5)
-    b2.box("M1", "M5", -0.5, ym - 0.5, 0.5, ym + 0.5)
-    N["VB2"].box("M1", "M2", rbs[0][0].right - 1.0, lo_y, rbs[0][0].right, hi_y)
-
-    # ---- C_C, top plate (B2) up; the channel (Metal5, 1 um) from its feed to the trunk.
-    y_cct = snap(lo_y - 1.6)                        # top of C_C's ring
-    cc = mim(top, SIZE["XCC"]["w"], 0.0, y_cct, "up", 0.5, 1.0)
-    b2.box("M5", "TM1", -1.05, cc["plus"].bottom, 1.05, cc["plus"].bottom + 2.1)
-    b2.box("M5", "M5", -0.5, y_cct, 0.5, y_b2 + 1.0)
+    # ---- C_C under the row, PLUS feed up: TopMetal1 from the feed up the middle to a stack on the
+    # base strap, which joins the four base strips in line
+    cc = mim(top, S["XCC"]["w"], 0.0, y_cc, "up", 0.5, 1.0)
     gnd.region("M1", "M1", cc["ring"])
+    bs = [q["b"] for q in ce]
+    ys = snap(bs[0].center().y)
+    b2.box("M1", "M1", bs[0].left, bs[0].bottom, bs[3].right, bs[0].top)
+    b2.box("M1", "M1", -0.4, ys - 0.75, 0.4, bs[0].top)
+    b2.pad("M1", "TM1", 0.0, snap(ys - 0.35))
+    b2.box("TM1", "TM1", -0.82, cc["plus"].bottom, 0.82, snap(ys - 0.35))
 
-    # ---- the equaliser under C_C: C_EQ (top plate IN down, bottom plate NEQ up to C_C's), R_EQ
-    # beside it from NEQ (top) down to IN.
-    ceq = mim(top, SIZE["XCEQ"]["w"], 0.0, cc["box"].bottom - 0.8, "down", 0.5, 1.0)
+    # ---- the base feed (n x RB_U, up) in the channel left of C_C, its upper contacts on the
+    # strap's left end; VB2 on their lower contacts
+    wrb, lrb, nrb = S["XRB"]["w"], S["XRB"]["l"], S["XRB"]["n"]
+    x_rb = snap(min(xs[0] - bq.width() / 2 - 0.55, cc["box"].left - 1.0))  # poly's right edge (pSD 0.31 um)
+    rbs = [res(top, wrb, lrb, x_rb - wrb - 1.4 * i, snap(ys + 0.1 - 0.43 - lrb)) for i in range(nrb)]
+    b2.box("M1", "M1", rbs[-1][1].left, rbs[0][1].bottom - 0.1, bs[0].left, bs[0].top)
+    N["VB2"].box("M1", "M2", rbs[-1][0].left, rbs[0][0].bottom - 0.1, rbs[0][0].right, rbs[0][0].top + 0.1)
+
+    # ---- the bleeder (MID to GND, down) in the channel right of C_C, its upper contact on CE4's
+    # collector strip's right end
+    wbl, lbl = S["XRBL"]["w"], S["XRBL"]["l"]
+    x_bl = snap(max(xs[3] + bq.width() / 2 + 0.55, cc["box"].right + 1.0))
+    lo, hi = res(top, wbl, lbl, x_bl, snap(2.3 - 0.43 - lbl))
+    q = ce[3]["c"]
+    mid.box("M1", "M1", q.right - 0.5, q.bottom, hi.right, q.top)
+    mid.box("M1", "M1", hi.left, q.bottom, hi.right, hi.top)
+    gnd.box("M1", "M1", cc["box"].right - BAND, lo.bottom, lo.right, lo.top)
+
+    # ---- the C_E units: the outer two at the row's ends (PLUS feed facing the row, on the
+    # emitter's own level), the inner two under them; their MINUS feeds stacked to their rings
+    x_fl = snap(max(-(rbs[-1][0].left - 0.2 - 0.8), lo.right + 0.2 + 0.8, xs_st + 0.82 + 1.64))
+    ceu = {}
+    ceu[1] = mim(top, S["XCE"]["w"], -x_fl, 0.0, "right", 1.0, 0.5)
+    ceu[4] = mim(top, S["XCE"]["w"], x_fl, 0.0, "left", 0.0, 0.5)
+    ceu[2] = mim(top, S["XCE"]["w"], -x_fl, ceu[1]["box"].bottom - 0.8, "right", 1.0, 1.0)
+    ceu[3] = mim(top, S["XCE"]["w"], x_fl, ceu[4]["box"].bottom - 0.8, "left", 0.0, 1.0)
+    for u in ceu.values():
+        gnd.region("M1", "M1", u["ring"])
+        m = u["minus"]
+        gnd.box("M1", "M5", m.left, m.bottom, m.right, m.top)
+    # outer emitters: the emitter bar on along Metal2 out of the row to a stack, TopMetal1 to the feed
+    for k, sx in ((1, -1), (4, 1)):
+        ei, e, p = N[f"EI{k}"], ce[k - 1]["e"], ceu[k]["plus"]
+        xe = e.left if sx < 0 else e.right
+        ei.box("M2", "M2", xe, e.bottom, sx * xs_st, e.top)
+        ei.pad("M2", "TM1", sx * xs_st, 0.0)
+        ei.box("TM1", "TM1", sx * (xs_st - 0.82), -0.82, p.left if sx > 0 else p.right, 0.82)
+    # inner emitters: a stack on the R_E bar, Metal5 along the band to the channel, down it to the
+    # feed's level and across to a TopVia1 in the feed
+    for k, sx in ((2, -1), (3, 1)):
+        ei, bar, p = N[f"EI{k}"], bars[k - 1], ceu[k]["plus"]
+        yb = snap(bar.center().y)
+        xk = xs[k - 1]
+        ei.pad("M2", "M5", xk, yb)
+        x_down = snap(sx * (xs_st - 0.3))
+        ei.box("M5", "M5", xk, yb - 0.3, x_down, yb + 0.3)
+        yf = snap(p.center().y)
+        ei.box("M5", "M5", x_down - 0.3, yf, x_down + 0.3, yb + 0.3)
+        ei.box("M5", "M5", x_down, yf - 0.3, p.center().x, yf + 0.3)
+        ei.box("M5", "TM1", p.left, p.bottom, p.right, p.top)
+
+    # ---- the equaliser under C_C: C_EQ (PLUS down to IN, MINUS up onto C_C's MINUS: NEQ across the
+    # 0.8 um between the rings), R_EQ up beside it from IN to NEQ
+    neq, inn = N["NEQ"], N["IN"]
+    ceq = mim(top, S["XCEQ"]["w"], 0.0, cc["box"].bottom - 0.8, "down", 0.5, 1.0)
     gnd.region("M1", "M1", ceq["ring"])
-    neq = N["NEQ"]
-    neq.box("M5", "M5", -1.5, ceq["minus"].bottom, 1.5, cc["minus"].top)
-    x_req = snap(ceq["box"].right + 1.0)
-    lreq = SIZE["XREQ"]["l"]
-    yq_top = ceq["box"].top - 0.3                  # top of R_EQ's upper contact
-    lo, hi = res(top, SIZE["XREQ"]["w"], lreq, x_req, yq_top - 0.43 - lreq)
-    neq.box("M1", "M5", hi.left, yq_top - 0.3, hi.right, yq_top + 0.7)
-    neq.box("M5", "M5", 0.0, yq_top - 0.3, hi.right, yq_top + 0.7)
-    inn = N["IN"]
-    y_in = min(lo.bottom - 1.8, ceq["box"].bottom - 2.6)
-    inn.box("M1", "M1", lo.left, y_in, lo.right, lo.top)
-    xc_ = lo.center().x
-    inn.box("M2", "M4", xc_ - 0.5, y_in, xc_ + 0.5, y_in + 1.0)
-    inn.box("M5", "TM1", xc_ - 1.05, y_in, xc_ + 1.05, y_in + 2.1)
-    inn.box("TM1", "TM1", -1.05, y_in, xc_ + 1.05, y_in + 2.1)
-    inn.box("TM1", "TM1", ceq["plus"].left, y_in, ceq["plus"].right, ceq["plus"].top)   # as wide as the feed
+    m1, m2 = cc["minus"], ceq["minus"]
+    neq.box("M5", "M5", m1.left, m2.bottom, m1.right, m1.top)
+    wq, lq = S["XREQ"]["w"], S["XREQ"]["l"]
+    x_q = snap(ceq["box"].right + 1.0)
+    yq_top = snap(ceq["box"].top - 1.0)                           # top of R_EQ's upper contact
+    lo, hi = res(top, wq, lq, x_q, yq_top - 0.43 - lq)
+    neq.box("M1", "M1", hi.left, hi.bottom - 0.1, hi.right, hi.top + 0.1)
+    neq.pad("M1", "M5", snap(hi.center().x), snap(hi.center().y))
+    neq.box("M5", "M5", m1.left, snap(hi.center().y) - 0.3, snap(hi.center().x), snap(hi.center().y) + 0.3)
+    neq.box("M5", "M5", m1.left, snap(hi.center().y) - 0.3, m1.right, m1.top)
+    y_in = snap(min(lo.bottom, ceq["box"].bottom) - 1.2)
+    inn.box("M1", "M1", lo.left, lo.bottom - 0.1, lo.right, lo.top + 0.1)
+    inn.pad("M1", "TM1", snap(lo.center().x), snap(lo.center().y))
+    inn.box("TM1", "TM1", snap(lo.center().x) - 0.82, y_in, snap(lo.center().x) + 0.82, snap(lo.center().y) + 0.82)
+    pq = ceq["plus"]
+    inn.box("TM1", "TM1", pq.left, y_in, snap(lo.center().x) + 0.82, y_in + 1.64)
+    inn.box("TM1", "TM1", pq.left, y_in, pq.right, pq.top)
 
-    # ---- MID: each CE collector strip grown up on Metal1, one Metal2 line over all four (and on
-    # to the bleeder), a 2 um strap up from it into each CB emitter bar.
-    mid = N["MID"]
-    y_mid = 1.55                                   # 0.78 um clear of the CE emitter bars
-    for q in ce:
-        mid.box("M1", "M1", q["c"].left, q["c"].bottom, q["c"].right, y_mid + 1.05)
-    x_rbl = ce[0]["c"].left - 4.6
-    mid.box("M2", "M2", x_rbl, y_mid, ce[3]["c"].right, y_mid + 1.05)
-    lo, hi = res(top, SIZE["XRBL"]["w"], SIZE["XRBL"]["l"], x_rbl, y_mid + 1.65)   # bleeder, up
-    mid.box("M1", "M1", lo.left, y_mid, lo.right, lo.top)
-    gnd.box("M1", "M1", hi.left, hi.bottom, hi.right, hi.top + 1.5)
+    # ---- the CB base bypass: a 2 x 2 array over C_E1 and a column of two over C_E4 (PLUS feeds
+    # down, TopMetal1 spines on the core's side), TopMetal1 from each XCB stack up into its array;
+    # two more units left of C_E1 / C_E2, their spine on the 2 x 2 array's
+    ocx = mim  # noqa: F841
+    y_x = snap(max(ceu[1]["box"].top, ceu[4]["box"].top) + 0.8)
+    pit = snap(S["XCX"]["w"] + 2 * 5.6 + 0.8)
+    lx = s2_array(top, xcb, gnd, S["XCX"]["w"], snap(-x_fl - 2 * pit + 0.8), y_x, 2, 2, "right")
+    rx = s2_array(top, xcb, gnd, S["XCX"]["w"], x_fl, y_x, 1, 2, "left")
+    lx2 = s2_array(top, xcb, gnd, S["XCX"]["w"], lx.left, snap(y_x - 2 * pit), 1, 2, "right")
+    xcb.box("TM1", "TM1", lx2.right - BAND, lx2.bottom, lx2.right, lx.bottom + BAND)
+    for sx, arr in ((-1, lx), (1, rx)):
+        xcb.box("TM1", "TM1", sx * (xs_st - 0.82), yx - 0.82, sx * (xs_st + 0.82), arr.bottom + BAND)
+        xcb.box("TM1", "TM1", sx * (xs_st - 0.82), arr.bottom, sx * x_fl + sx * BAND, arr.bottom + BAND)
 
-    # ---- the CB pair, one above each CE pair, its emitter bar over the gap of that pair.
-    y_cb = 8.3
-    offc = (SIZE["XQC"]["Nx"] - 1) * 1.85 / 2
-    cb = [npn(top, SIZE["XQC"]["Nx"], sx * P - offc, y_cb) for sx in (-1, 1)]
-    for sx, q in zip((-1, 1), cb):
-        mid.box("M2", "M2", sx * P - 1.0, y_mid, sx * P + 1.0, q["e"].bottom + 0.3)
+    # ---- the right side: the CB base bias in a channel right of the bypass column (R3 from XCB up to
+    # VCCA at the top edge, R1 from Y up to VCCA, the diode XQD and R2 from Y down to GND under the
+    # inner C_E), then the VCCA units (2 x 2, spine on the left: the VCCA port at their upper left
+    # corner, LD beside it on the top edge), R_D under them and the bulk units (2 x 2) under R_D
+    y_top = snap(max(co["box"].top, lx.top, rx.top) + 3.2)
+    x3 = snap(rx.right + 1.0)                                      # R3's poly, left edge
+    x1 = snap(x3 + 1.82)                                           # R1's
+    xv = snap(x1 + 2.0)                                            # the VCCA units' rings
+    pv = snap(S["XCV"]["w"] + 2 * 5.6 + 0.8)
+    cv = s2_array(top, vcca, gnd, S["XCV"]["w"], xv, snap(y_top - 2 * pv + 0.8), 2, 2, "left")
+    vcca.box("TM1", "TM1", cv.left, cv.bottom, cv.left + BAND, y_top)   # the spine on to the top edge
+    w3, l3 = S["XR3"]["w"], S["XR3"]["l"]
+    lo3, hi3 = res(top, w3, l3, x3, snap(y_top - 1.2 - 0.43 - l3))
+    vcca.box("M1", "M1", hi3.left, hi3.bottom - 0.1, hi3.right, hi3.top + 0.1)
+    vcca.pad("M1", "TM1", snap(hi3.center().x), snap(hi3.center().y))
+    vcca.box("TM1", "TM1", snap(hi3.center().x) - 0.82, y_top - 1.64, cv.left + BAND, y_top)
+    ld.box("TM1", "TM1", x_ch, y_bus, x_ch + 2.5, y_top)
+    x_ldp = snap(hi3.center().x - 0.82 - 1.64)                     # LD's end on the top edge
+    ld.box("TM1", "TM1", x_ch, y_top - 2.5, x_ldp, y_top)
+    # XQD under the inner right C_E, R1 up from its emitter beside R3, R2 down from it
+    qd = npn(top, S["XQD"]["Nx"], snap(ceu[3]["box"].right - 3.35), snap(ceu[3]["box"].bottom - 0.8 - 3.78))
+    qc, qb, qe = qd["c"], qd["b"], qd["e"]
+    w1, l1 = S["XR1"]["w"], S["XR1"]["l"]
+    lo1, hi1 = res(top, w1, l1, x1, snap(qe.center().y - 0.15 + 0.43))
+    vcca.box("M1", "M1", hi1.left, hi1.bottom - 0.1, hi1.right, hi1.top + 0.1)
+    vcca.pad("M1", "TM1", snap(hi1.center().x), snap(hi1.center().y))
+    vcca.box("TM1", "TM1", snap(hi1.center().x) - 0.82, snap(hi1.center().y) - 0.82, cv.left + BAND,
+             snap(hi1.center().y) + 0.82)
+    w2, l2 = S["XR2"]["w"], S["XR2"]["l"]
+    x2 = snap(qb.left + 0.975 - 3.35 - 0.55 - w2)                 # poly 0.55 um left of XQD's outline (pSD)
+    lo2, hi2 = res(top, w2, l2, x2, snap(qd["b"].bottom - 1.5 - 0.43 - l2))
+    yn = N["Y"]
+    yn.box("M1", "M1", lo1.left, lo1.bottom - 0.1, lo1.right, lo1.top + 0.1)
+    yn.box("M2", "M2", hi2.left, snap(qe.center().y) - 0.3, lo1.right, snap(qe.center().y) + 0.3)
+    yn.box("M2", "M2", lo1.left, lo1.bottom - 0.1, lo1.right, snap(qe.center().y) + 0.3)
+    yn.box("M1", "M1", hi2.left, hi2.bottom - 0.1, hi2.right, hi2.top + 0.1)
+    yn.box("M2", "M2", hi2.left, hi2.bottom - 0.1, hi2.right, snap(qe.center().y) + 0.3)
+    gnd.box("M1", "M1", lo2.left, lo2.bottom - 3.0, lo2.right, lo2.top)
+    # XCB: the diode's collector and base strips joined on Metal1 right of it, up to R3's lower
+    # contact, and on Metal2 up the channel into the bypass column's lower right corner
+    xj = snap(max(qc.right, ceu[3]["box"].right) + 0.8)        # right of the inner C_E's ring
+    for s_ in (qc, qb):
+        xcb.box("M1", "M1", s_.left, s_.bottom, xj + 0.5, s_.top)
+    xcb.box("M1", "M1", xj, qb.bottom, xj + 0.5, lo3.top + 0.1)
+    xcb.box("M1", "M1", xj, lo3.bottom - 0.1, lo3.right, lo3.top + 0.1)
+    y_xe = snap(rx.top - pit + 0.8 + 1.0)                         # the column's upper unit's lower band
+    xcb.box("M2", "M2", lo3.left, lo3.bottom - 0.1, lo3.right, y_xe)
+    xcb.pad("M2", "TM1", snap(lo3.center().x), y_xe)
+    xcb.box("TM1", "TM1", rx.right - BAND, y_xe - 1.0, snap(lo3.center().x) + 0.82, y_xe + 1.0)
+    # R_D under the VCCA units: its upper contact (VCCA) up into their lower band, its lower contact
+    # (VD) to the bulk units' spine
+    wd, lwd = S["XRD"]["w"], S["XRD"]["l"]
+    lod, hid = res(top, wd, lwd, snap(cv.left + BAND + 1.0), snap(cv.bottom - 0.6 - 0.43 - lwd))
+    vd = N["VD"]
+    vcca.box("M1", "M1", hid.left, hid.bottom - 0.1, hid.right, hid.top + 0.1)
+    vcca.box("M2", "M2", hid.left, hid.bottom - 0.1, hid.left + 2.0, cv.bottom + BAND)
+    vcca.pad("M2", "TM1", snap(hid.left + 1.0), snap(cv.bottom + 1.0))
+    pd = snap(S["XCD"]["w"] + 2 * 5.6 + 0.8)
+    y_cd = snap(lod.bottom - 0.1 - 1.2 - 2 * pd + 0.8)
+    cdx = s2_array(top, vd, gnd, S["XCD"]["w"], cv.left, y_cd, 2, 2, "left")
+    vd.box("M1", "M1", lod.left, lod.bottom - 0.1, lod.right, lod.top + 0.1)
+    vd.box("M2", "M2", lod.left, cdx.top - BAND, lod.left + 2.0, lod.top + 0.1)
+    vd.pad("M2", "TM1", snap(lod.left + 1.0), snap(cdx.top - 1.0))
+    vd.box("TM1", "TM1", cdx.left, cdx.bottom, cdx.left + BAND, cdx.top)
+    vd.box("TM1", "TM1", cdx.left, cdx.top - BAND, snap(lod.left + 1.0) + 0.82, cdx.top)
+    # VB2: the base feed's lower contacts down the left channel and out to the left edge on Metal2
+    vb2 = N["VB2"]
+    y_vb = snap(lx2.bottom - 2.0)
+    x_vb = snap(rbs[0][0].center().x)
+    vb2.box("M2", "M2", x_vb - 0.3, y_vb, x_vb + 0.3, rbs[0][0].top + 0.1)
+    vb2.box("M2", "M2", lx2.left, y_vb, x_vb + 0.3, y_vb + 0.6)
 
-    # ---- XCB: the two CB base strips joined and widened by one Metal1 strip under the pair, led out
-    # at both outer ends to a stack each and on TopMetal1 into the bypass array beside it (2 x 2 C_X
-    # each side, PLUS feeds down, TopMetal1 over the bands).
-    xcb = N["XCB"]
-    x_arr = snap(P * 1.5 + ring_max("XCE") / 2 + 4.0)     # inner edge of each bypass array
-    y_arr = snap(y_cem - ring_max("XCE") + 0.4)
-    xcb.box("M1", "M1", cb[0]["b"].left, cb[0]["b"].bottom - 0.9, cb[1]["b"].right, cb[0]["b"].top)  # both bases
-    for sx, q in zip((-1, 1), cb):
-        xo = q["b"].left if sx < 0 else q["b"].right
-        xe = xo - 5.15 if sx < 0 else xo + 5.15
-        xcb.box("M1", "M1", min(xo, xe), q["b"].bottom - 0.9, max(xo, xe), q["b"].top)
-        st = pya.DBox(min(xe, xe - sx * 2.1), y_cb - 2.65, max(xe, xe - sx * 2.1), y_cb - 0.55)
-        stack(xcb, st)
-        xa = -(x_arr + BAND) if sx < 0 else x_arr + BAND
-        xcb.box("TM1", "TM1", min(st.left, xa), st.bottom, max(st.right, xa), st.top)
-    grid(top, xcb, gnd, SIZE["XCX"]["w"], -x_arr - 2 * (SIZE["XCX"]["w"] + 11.2) - 0.8, y_arr, 2, 2)
-    out_r = grid(top, xcb, gnd, SIZE["XCX"]["w"], x_arr, y_arr, 2, 2)
-
-    # ---- C2: each CB collector strip grown up, one Metal2 line over both; a stack at x = 0 and
-    # TopMetal1 (2.1 um) up to the feed of C_O, whose ring sits just above the CB row; R_L right of
-    # C_O, over CB2's collector, its lower contact on a short Metal2 strap.
-    c2 = N["C2"]
-    y_c2 = y_cb + 1.5                              # 0.73 um clear of the CB emitter bars
-    for q in cb:
-        c2.box("M1", "M1", q["c"].left, q["c"].bottom, q["c"].right, y_c2 + 1.1)
-    c2.box("M2", "M2", cb[0]["c"].left, y_c2, cb[1]["c"].right, y_c2 + 1.1)
-    y_co = y_cb + 4.6                              # bottom of C_O's ring, 0.8 um over the CB row
-    co = mim(top, SIZE["XCO"]["w"], 0.0, y_co, "down", 0.5, 0.0)
-    gnd.region("M1", "M1", co["ring"])
-    c2.box("M3", "M4", -0.5, y_c2, 0.5, y_c2 + 1.1)
-    c2.box("M5", "M5", -1.05, y_c2, 1.05, y_c2 + 2.1)
-    c2.box("TM1", "TM1", -1.05, y_c2, 1.05, co["plus"].top)
-    N["OUT"].box("M5", "M5", co["minus"].left, co["minus"].bottom, co["minus"].right, co["minus"].top)
-    x_rl = snap(ring_max("XCO") / 2 + 0.8)         # right of the widest C_O
-    y_rl = y_cb + 5.0                              # R_L's body starts here, up
-    lo, hi = res(top, SIZE["XRL"]["w"], SIZE["XRL"]["l"], x_rl, y_rl)
-    c2.box("M1", "M1", lo.left, lo.bottom - 0.7, lo.right, lo.top)
-    c2.box("M2", "M2", lo.left, lo.bottom - 0.7, lo.right, lo.top)
-    c2.box("M2", "M2", lo.left, y_c2, lo.left + 3.0, lo.bottom - 0.7)
-
-    # ---- VCCA: the decoupling array (2 x 2 C_V) right over R_L, whose upper contact is stacked up
-    # into the array's lower TopMetal1 band; R_D above that array into the bulk array (2 x 2 C_D):
-    # its lower contact on VCCA, its upper one on VD, each led out left to its own stack.
-    vcca, vd = N["VCCA"], N["VD"]
-    x_cv = x_rl
-    y_cv = snap(y_rl + SIZE["XRL"]["l"] * GROW["XRL"] + 0.43 + 1.6)   # over the longest R_L
-    cv = grid(top, vcca, gnd, SIZE["XCV"]["w"], x_cv, y_cv, 2, 2)
-    st = pya.DBox(x_cv + 1.5, hi.top + 0.8 - 2.1, x_cv + 3.6, hi.top + 0.8)
-    vcca.box("M1", "M1", hi.left, hi.bottom, hi.right, hi.top + 0.8)
-    vcca.box("M2", "M2", hi.left, hi.bottom, hi.right, hi.top + 0.8)
-    vcca.box("M3", "M4", st.left, hi.bottom, st.right, hi.top + 0.8)
-    vcca.box("M5", "TM1", st.left, st.bottom, st.right, st.top)
-    vcca.box("TM1", "TM1", st.left, st.bottom, st.right, y_cv + BAND)
-    y_rd = cv.top + 1.7                            # R_D's body, 20 um across, 0.63 um up
-    x_rd = x_cv + 4.0
-    lo, hi = res(top, SIZE["XRD"]["w"], SIZE["XRD"]["l"], x_rd, y_rd)
-    vcca.box("M1", "M1", x_cv - 3.2, cv.top + 0.8, lo.right, lo.top)
-    stack(vcca, pya.DBox(x_cv - 3.3, cv.top - 1.3, x_cv - 1.2, cv.top + 0.8))
-    vcca.box("TM1", "TM1", x_cv - 3.3, cv.top - 1.3, x_cv + BAND, cv.top + 0.8)
-    y_cd = hi.top + 1.4
-    vd.box("M1", "M1", x_cv - 7.6, hi.bottom, hi.right, y_cd - 0.8)
-    stack(vd, pya.DBox(x_cv - 7.7, hi.bottom - 0.4, x_cv - 5.6, hi.bottom + 1.7))
-    vd.box("TM1", "TM1", x_cv - 7.7, hi.bottom - 0.4, x_cv - 5.6, y_cd + BAND)
-    vd.box("TM1", "TM1", x_cv - 7.7, y_cd, x_cv + BAND, y_cd + BAND)
-    grid(top, vd, gnd, SIZE["XCD"]["w"], x_cv, y_cd, 2, 2)
-
-    # ---- the CB base bias right of the right bypass array: R3 (XCB up to VCCA), the diode XQD
-    # (collector and base on XCB, emitter Y), R1 (Y up to VCCA) and R2 (Y down to GND).
-    y_ = N["Y"]
-    x3 = out_r.right + 1.4
-    lo3, hi3 = res(top, SIZE["XR3"]["w"], SIZE["XR3"]["l"], x3, 1.0)
-    stx = pya.DBox(x3, -1.6, x3 + 2.1, 0.5)
-    stack(xcb, stx)
-    xcb.box("M1", "M1", lo3.left, stx.bottom, lo3.right, lo3.top)
-    xcb.box("TM1", "TM1", out_r.right - BAND, stx.bottom, stx.right, stx.top)
-    xqd = x3 + 6.0
-    qd = place(top, "npn13G2", SIZE["XQD"], xqd, -2.0)
-    strips = sorted(qd["M1"], key=lambda s: s.center().y)         # base strip, collector strip
-    xj = xqd - 2.4
-    for s in strips:
-        xcb.box("M1", "M1", xj, s.bottom, s.right, s.top)
-    xcb.box("M1", "M1", xj, strips[0].bottom, xj + 0.8, strips[1].top)
-    xcb.box("M1", "M1", stx.left, stx.bottom, xj + 0.8, stx.bottom + 0.85)
-    e = qd["M2"][0]
-    ecy = snap(e.center().y)
-    x1 = xqd + 5.0
-    lo1, hi1 = res(top, SIZE["XR1"]["w"], SIZE["XR1"]["l"], x1, ecy + 1.03)
-    lo2, hi2 = res(top, SIZE["XR2"]["w"], SIZE["XR2"]["l"], x1, ecy - 0.9 - 0.43 - SIZE["XR2"]["l"])
-    y_.box("M2", "M2", e.left, ecy - 0.5, x1 + 1.0, ecy + 0.5)
-    y_.box("M1", "M1", lo1.left, hi2.bottom, lo1.right, lo1.top)
-    gnd.box("M1", "M1", lo2.left, lo2.bottom - 1.5, lo2.right, lo2.top)
-    for hi_ in (hi1, hi3):   # R1's and R3's upper contacts: a stack each, TopMetal1 left to the C_V array
-        st = pya.DBox(hi_.center().x - 1.05, hi_.bottom, hi_.center().x + 1.05, hi_.bottom + 2.1)
-        vcca.box("M1", "M1", hi_.left, hi_.bottom, hi_.right, st.top)
-        stack(vcca, st)
-        vcca.box("TM1", "TM1", cv.right - BAND, st.bottom, st.right, st.top)
-
-    # ---- the ground plane, then every net's wiring and the ports; the four emitter nets are
-    # also named by a label (text only, no pin): the four slices are alike, and the labels tell
-    # the extraction which is EI1 .. EI4, the names the benches probe.
-    ground_plane(top, gnd, [n for name, n in N.items() if name != "GND"])
+    # ---- the ground plane, then every net's wiring and the ports; the four emitter nets are also
+    # named by a label (text only) so the extraction keeps EI1 .. EI4
+    rf = [N[n] for n in ("IN", "NEQ", "B2", "MID", "C2", "LD", "OUT", "EI1", "EI2", "EI3", "EI4")]
+    others = [N[n] for n in ("VB2", "XCB", "Y", "VCCA", "VD")]
+    s2_plane(top, gnd, rf, others)
     for n in N.values():
         n.draw()
-    inn.port("TM1", 0.0, y_in + 1.05, 1.6)
+    inn.port("TM1", snap(pq.center().x), snap(y_in + 0.82), 1.2)
     m = co["minus"]
-    N["OUT"].port("M5", snap(m.center().x), snap(m.center().y), 1.6)
-    N["VB2"].port("M2", rbs[0][0].right - 0.5, ym, 0.8)
-    vcca.port("TM1", cv.left + 1.0, snap((cv.bottom + cv.top) / 2), 1.6)
-    gnd.port("M1", out_r.left + 1.0, out_r.bottom + 1.0, 1.6)
-    for k, x in enumerate(xs):
-        top.shapes(ly.layer(METALS["M2"], TEXT)).insert(pya.DText(f"EI{k + 1}", x, y_ret + 2.0))
+    N["OUT"].port("M5", snap(m.center().x), snap(m.center().y), 1.2)
+    vb2.port("M2", snap(lx2.left + 0.5), snap(y_vb + 0.3), 0.5)
+    vcca.port("TM1", snap(hi3.center().x), snap(y_top - 0.82), 1.2)
+    ld.port("TM1", snap(x_ldp - 1.25), snap(y_top - 1.25), 1.2)
+    gnd.port("M1", snap(lx2.left + 1.0), snap(lx2.bottom + 1.0), 1.2)
+    for k, (x, bar) in enumerate(zip(xs, bars)):
+        top.shapes(ly.layer(METALS["M2"], TEXT)).insert(pya.DText(f"EI{k + 1}", x, snap(bar.top + 0.5)))
     return top
 
 
