@@ -463,8 +463,8 @@ def _stage2(ly, S):
     # ---- C2: the CB collector strips joined in line; R_L as two halves of w/2, one right above
     # each CB, its lower contact on a Metal2 bridge from that CB's collector strip
     c0, c1 = cb[0]["c"], cb[1]["c"]
-    for q in cb:
-        c2.box("M1", "M1", q["c"].left, q["c"].bottom, q["c"].right, q["c"].top)
+    for q in cb:   # each strip grown 0.6 um up (away from the emitter bar) along its length: 4.5 mA
+        c2.box("M1", "M1", q["c"].left, q["c"].bottom, q["c"].right, q["c"].top + 0.6)
     c2.box("M1", "M1", c0.right, c0.bottom, c1.left, c0.top)
     wl, ll = S["XRL"]["w"] / 2, S["XRL"]["l"]
     y_rl = snap(ycb + bc.top - 0.2 + 0.35 + 0.43)                  # poly 0.35 um over the CB ring
@@ -530,8 +530,8 @@ def _stage2(ly, S):
     # strap's left end; VB2 on their lower contacts
     wrb, lrb, nrb = S["XRB"]["w"], S["XRB"]["l"], S["XRB"]["n"]
     x_rb = snap(min(xs[0] - bq.width() / 2 - 0.55, cc["box"].left - 1.0))  # poly's right edge (pSD 0.31 um)
-    rbs = [res(top, wrb, lrb, x_rb - wrb - 1.4 * i, snap(ys + 0.1 - 0.43 - lrb)) for i in range(nrb)]
-    b2.box("M1", "M1", rbs[-1][1].left, rbs[0][1].bottom - 0.1, bs[0].left, bs[0].top)
+    rbs = [res(top, wrb, lrb, x_rb - wrb - 1.4 * i, snap(ys - 0.28 - lrb)) for i in range(nrb)]
+    b2.box("M1", "M1", rbs[-1][1].left, bs[0].bottom, bs[0].left, bs[0].top)   # the strap on through them
     N["VB2"].box("M1", "M2", rbs[-1][0].left, rbs[0][0].bottom - 0.1, rbs[0][0].right, rbs[0][0].top + 0.1)
 
     # ---- the bleeder (MID to GND, down) in the channel right of C_C, its upper contact on CE4's
@@ -560,7 +560,7 @@ def _stage2(ly, S):
     for k, sx in ((1, -1), (4, 1)):
         ei, e, p = N[f"EI{k}"], ce[k - 1]["e"], ceu[k]["plus"]
         xe = e.left if sx < 0 else e.right
-        ei.box("M2", "M2", xe, e.bottom, sx * xs_st, e.top)
+        ei.box("M2", "M2", xe, -0.4, sx * xs_st, 0.4)
         ei.pad("M2", "TM1", sx * xs_st, 0.0)
         ei.box("TM1", "TM1", sx * (xs_st - 0.82), -0.82, p.left if sx > 0 else p.right, 0.82)
     # inner emitters: a stack on the R_E bar, Metal5 along the band to the channel, down it to the
@@ -571,10 +571,10 @@ def _stage2(ly, S):
         xk = xs[k - 1]
         ei.pad("M2", "M5", xk, yb)
         x_down = snap(sx * (xs_st - 0.3))
-        ei.box("M5", "M5", xk, yb - 0.3, x_down, yb + 0.3)
+        ei.box("M5", "M5", xk, yb - 0.2, x_down, yb + 0.2)
         yf = snap(p.center().y)
-        ei.box("M5", "M5", x_down - 0.3, yf, x_down + 0.3, yb + 0.3)
-        ei.box("M5", "M5", x_down, yf - 0.3, p.center().x, yf + 0.3)
+        ei.box("M5", "M5", x_down - 0.2, yf, x_down + 0.2, yb + 0.2)
+        ei.box("M5", "M5", x_down, yf - 0.2, p.center().x, yf + 0.2)
         ei.box("M5", "TM1", p.left, p.bottom, p.right, p.top)
 
     # ---- the equaliser under C_C: C_EQ (PLUS down to IN, MINUS up onto C_C's MINUS: NEQ across the
@@ -585,20 +585,20 @@ def _stage2(ly, S):
     m1, m2 = cc["minus"], ceq["minus"]
     neq.box("M5", "M5", m1.left, m2.bottom, m1.right, m1.top)
     wq, lq = S["XREQ"]["w"], S["XREQ"]["l"]
-    x_q = snap(ceq["box"].right + 1.0)
+    x_q = snap(ceq["box"].right + 0.6)                             # pSD and EXTBlock 0.31 um off the ring
     yq_top = snap(ceq["box"].top - 1.0)                           # top of R_EQ's upper contact
     lo, hi = res(top, wq, lq, x_q, yq_top - 0.43 - lq)
     neq.box("M1", "M1", hi.left, hi.bottom - 0.1, hi.right, hi.top + 0.1)
     neq.pad("M1", "M5", snap(hi.center().x), snap(hi.center().y))
-    neq.box("M5", "M5", m1.left, snap(hi.center().y) - 0.3, snap(hi.center().x), snap(hi.center().y) + 0.3)
-    neq.box("M5", "M5", m1.left, snap(hi.center().y) - 0.3, m1.right, m1.top)
-    y_in = snap(min(lo.bottom, ceq["box"].bottom) - 1.2)
-    inn.box("M1", "M1", lo.left, lo.bottom - 0.1, lo.right, lo.top + 0.1)
-    inn.pad("M1", "TM1", snap(lo.center().x), snap(lo.center().y))
-    inn.box("TM1", "TM1", snap(lo.center().x) - 0.82, y_in, snap(lo.center().x) + 0.82, snap(lo.center().y) + 0.82)
+    neq.box("M5", "M5", m1.left, snap(hi.center().y) - 0.2, snap(hi.center().x), snap(hi.center().y) + 0.2)
+    neq.box("M5", "M5", m1.left, snap(hi.center().y) - 0.2, m1.right, m1.top)
     pq = ceq["plus"]
-    inn.box("TM1", "TM1", pq.left, y_in, snap(lo.center().x) + 0.82, y_in + 1.64)
-    inn.box("TM1", "TM1", pq.left, y_in, pq.right, pq.top)
+    y_in = snap(pq.center().y)
+    inn.box("M1", "M1", lo.left, lo.bottom - 0.1, lo.right, lo.top + 0.1)
+    inn.pad("M1", "M5", snap(lo.center().x), snap(lo.center().y))
+    inn.box("M5", "M5", snap(lo.center().x) - 0.2, y_in - 0.2, snap(lo.center().x) + 0.2, snap(lo.center().y))
+    inn.box("M5", "M5", pq.right, y_in - 0.2, snap(lo.center().x) + 0.2, y_in + 0.2)
+    inn.box("M5", "TM1", pq.left, pq.bottom, pq.right, pq.top)   # TopVia1 into the feed
 
     # ---- the CB base bypass: a 2 x 2 array over C_E1 and a column of two over C_E4 (PLUS feeds
     # down, TopMetal1 spines on the core's side), TopMetal1 from each XCB stack up into its array;
@@ -693,7 +693,7 @@ def _stage2(ly, S):
     s2_plane(top, gnd, rf, others)
     for n in N.values():
         n.draw()
-    inn.port("TM1", snap(pq.center().x), snap(y_in + 0.82), 1.2)
+    inn.port("TM1", snap(pq.center().x), snap(pq.center().y), 1.2)
     m = co["minus"]
     N["OUT"].port("M5", snap(m.center().x), snap(m.center().y), 1.2)
     vb2.port("M2", snap(lx2.left + 0.5), snap(y_vb + 0.3), 0.5)
