@@ -281,10 +281,11 @@ class S2Net(Net):
     def box(self, lo, hi, x1, y1, x2, y2):
         return super().box(lo, hi, snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
 
-    def pad(self, lo, hi, x, y):
-        """A via stack from metal lo to hi centred at (x, y): each metal its pad of S2_PAD."""
+    def pad(self, lo, hi, x, y, small=False):
+        """A via stack from metal lo to hi centred at (x, y): each metal its pad of S2_PAD (0.6 um
+        on Metal1-Metal4 if small: one cut a level, for signal stacks that carry no current)."""
         for m in ORDER[ORDER.index(lo):ORDER.index(hi) + 1]:
-            h = S2_PAD[m] / 2
+            h = (0.6 if small and m in ("M1", "M2", "M3", "M4") else S2_PAD[m]) / 2
             self.box(m, m, x - h, y - h, x + h, y + h)
         return self
 
@@ -314,34 +315,37 @@ class S2Net(Net):
             self.top.shapes(ly.layer(METALS[m], 0)).insert(self.metal[m])
 
 
-def s2_array(top, net, gnd, w, x0, y0, cols, rows, spine):
+def s2_array(top, net, gnd, w, x0, y0, cols, rows, spine, feed="down"):
     """cols x rows cap_rfcmim units of side w, their rings 0.8 um apart, the array's lower left
-    corner at (x0, y0). Every PLUS feed faces down onto its own lower ring band; one TopMetal1 bar
-    over the lower bands of each row, and a spine over the side bands of the column on the spine
-    side ("left" or "right"), join them into net; the upper bands stay free of TopMetal1. Each
-    MINUS feed (up) is stacked down to its ring, and the rings join gnd. Returns the outline."""
-    first = mim(top, w, x0, y0, "down")
+    corner at (x0, y0). Every PLUS feed faces feed ("down" or "up") onto its own ring band; one
+    TopMetal1 bar over those bands in each row, and a spine over the side bands of the column on
+    the spine side ("left" or "right"), join them into net; the bands on the other side stay free
+    of TopMetal1. Each MINUS feed is stacked down to its ring, and the rings join gnd. Returns the
+    outline."""
+    first = mim(top, w, x0, y0, feed)
     pitch = first["box"].width() + 0.8
-    units = [first] + [mim(top, w, x0 + c * pitch, y0 + r * pitch, "down")
+    units = [first] + [mim(top, w, x0 + c * pitch, y0 + r * pitch, feed)
                        for r in range(rows) for c in range(cols) if (r, c) != (0, 0)]
     out = pya.DBox(x0, y0, x0 + cols * pitch - 0.8, y0 + rows * pitch - 0.8)
     for u in units:
         m = u["minus"]
         gnd.region("M1", "M1", u["ring"])
         gnd.box("M1", "M5", m.left, m.bottom, m.right, m.top)
+    up = pitch - 0.8 - BAND if feed == "up" else 0.0
     for r in range(rows):
-        net.box("TM1", "TM1", out.left, y0 + r * pitch, out.right, y0 + r * pitch + BAND)
+        net.box("TM1", "TM1", out.left, y0 + r * pitch + up, out.right, y0 + r * pitch + up + BAND)
     xs = out.left if spine == "left" else out.right - BAND
-    net.box("TM1", "TM1", xs, out.bottom, xs + BAND, out.bottom + (rows - 1) * pitch + BAND)
+    net.box("TM1", "TM1", xs, out.bottom + up, xs + BAND, out.bottom + (rows - 1) * pitch + up + BAND)
     return out
 
 
-def s2_plane(top, gnd, rf, others, clear=3.0):
+def s2_plane(top, gnd, rf, others, lanes=(), clear=3.0):
     """GND on Metal1 over the cell but its devices, the insides of the MIM rings and the other
     nets: clear of every RF net's wiring (any metal, seen from above) by clear um and of the other
     nets' Metal1 by 0.8 um (bias and supply lines may run over it); 2 x 2 um holes on a 16 um grid
     where it is wider than 30 um (Slt.c), each at least 1 um from a device and inside the plane.
-    Only the pieces that touch GND's own Metal1 (the MIM rings, the grounded contacts) are kept."""
+    Only the pieces that touch GND's own Metal1 (the MIM rings, the grounded contacts) are kept;
+    lanes (DBoxes) are kept free for RF leads that come in from outside."""
     ly = top.layout()
     um = lambda v: round(v / ly.dbu)  # noqa: E731
     plane = pya.Region(top.bbox())
@@ -359,6 +363,8 @@ def s2_plane(top, gnd, rf, others, clear=3.0):
             keep += net.metal[m].sized(um(clear))
     for net in others:
         keep += net.metal["M1"].sized(um(0.8))
+    for lane in lanes:
+        keep.insert(lane.to_itype(ly.dbu))
     plane -= keep
     plane = plane.sized(um(-0.5)).sized(um(0.5))
     box, holes = plane.bbox(), pya.Region()
@@ -589,13 +595,13 @@ def _stage2(ly, S):
     yq_top = snap(ceq["box"].top - 1.0)                           # top of R_EQ's upper contact
     lo, hi = res(top, wq, lq, x_q, yq_top - 0.43 - lq)
     neq.box("M1", "M1", hi.left, hi.bottom - 0.1, hi.right, hi.top + 0.1)
-    neq.pad("M1", "M5", snap(hi.center().x), snap(hi.center().y))
+    neq.pad("M1", "M5", snap(hi.center().x), snap(hi.center().y), small=True)
     neq.box("M5", "M5", m1.left, snap(hi.center().y) - 0.2, snap(hi.center().x), snap(hi.center().y) + 0.2)
     neq.box("M5", "M5", m1.left, snap(hi.center().y) - 0.2, m1.right, m1.top)
     pq = ceq["plus"]
     y_in = snap(pq.center().y)
     inn.box("M1", "M1", lo.left, lo.bottom - 0.1, lo.right, lo.top + 0.1)
-    inn.pad("M1", "M5", snap(lo.center().x), snap(lo.center().y))
+    inn.pad("M1", "M5", snap(lo.center().x), snap(lo.center().y), small=True)
     inn.box("M5", "M5", snap(lo.center().x) - 0.2, y_in - 0.2, snap(lo.center().x) + 0.2, snap(lo.center().y))
     inn.box("M5", "M5", pq.right, y_in - 0.2, snap(lo.center().x) + 0.2, y_in + 0.2)
     inn.box("M5", "TM1", pq.left, pq.bottom, pq.right, pq.top)   # TopVia1 into the feed
@@ -672,13 +678,25 @@ def _stage2(ly, S):
     vcca.box("M2", "M2", hid.left, hid.bottom - 0.1, hid.left + 2.0, cv.bottom + BAND)
     vcca.pad("M2", "TM1", snap(hid.left + 1.0), snap(cv.bottom + 1.0))
     pd = snap(S["XCD"]["w"] + 2 * 5.6 + 0.8)
-    y_cd = snap(lod.bottom - 0.1 - 1.2 - 2 * pd + 0.8)
-    cdx = s2_array(top, vd, gnd, S["XCD"]["w"], cv.left, y_cd, 2, 2, "left")
+    cda = s2_array(top, vd, gnd, S["XCD"]["w"], cv.left, snap(lod.bottom - 0.1 - 1.2 - pd + 0.8), 1, 1, "left")
     vd.box("M1", "M1", lod.left, lod.bottom - 0.1, lod.right, lod.top + 0.1)
-    vd.box("M2", "M2", lod.left, cdx.top - BAND, lod.left + 2.0, lod.top + 0.1)
-    vd.pad("M2", "TM1", snap(lod.left + 1.0), snap(cdx.top - 1.0))
-    vd.box("TM1", "TM1", cdx.left, cdx.bottom, cdx.left + BAND, cdx.top)
-    vd.box("TM1", "TM1", cdx.left, cdx.top - BAND, snap(lod.left + 1.0) + 0.82, cdx.top)
+    vd.box("M2", "M2", lod.left, cda.top - BAND, lod.left + 2.0, lod.top + 0.1)
+    vd.pad("M2", "TM1", snap(lod.left + 1.0), snap(cda.top - 1.0))
+    vd.box("TM1", "TM1", cda.left, cda.bottom, cda.left + BAND, cda.top)
+    vd.box("TM1", "TM1", cda.left, cda.top - BAND, snap(lod.left + 1.0) + 0.82, cda.top)
+    # the other bulk units in a band along the bottom edge (PLUS feeds up, one bar over their upper
+    # bands), leaving a notch under C_EQ so that IN is reached from below; VD crosses the notch on
+    # Metal2-Metal4, under the IN lead
+    y_b = snap(min(ceq["box"].bottom, lo.bottom - 0.2, lo2.bottom - 0.2) - 0.8 - 2 * 5.6 - S["XCD"]["w"])
+    cdl = s2_array(top, vd, gnd, S["XCD"]["w"], snap(ceq["box"].left - 0.8 - pd + 0.8), y_b, 1, 1, "right", "up")
+    cdr = s2_array(top, vd, gnd, S["XCD"]["w"], snap(ceq["box"].right + 0.8), y_b, 2, 1, "left", "up")
+    vd.box("TM1", "TM1", cda.left, cdr.top - BAND, cda.left + BAND, cda.bottom)
+    vd.box("TM1", "TM1", cdl.right - BAND, cdl.bottom, cdl.right, cdl.top)   # down the notch's sides,
+    vd.box("TM1", "TM1", cdr.left, cdr.bottom, cdr.left + BAND, cdr.top)     # across at the bottom edge
+    for x in (cdl.right - 1.0, cdr.left + 1.0):
+        vd.pad("M2", "TM1", snap(x), snap(cdr.bottom + 1.0))
+    vd.box("M2", "M4", snap(cdl.right - 1.4), snap(cdr.bottom + 0.6), snap(cdr.left + 1.4), snap(cdr.bottom + 1.4))
+
     # VB2: the base feed's lower contacts down the left channel and out to the left edge on Metal2
     vb2 = N["VB2"]
     y_vb = snap(lx2.bottom - 2.0)
@@ -690,7 +708,8 @@ def _stage2(ly, S):
     # named by a label (text only) so the extraction keeps EI1 .. EI4
     rf = [N[n] for n in ("IN", "NEQ", "B2", "MID", "C2", "LD", "OUT", "EI1", "EI2", "EI3", "EI4")]
     others = [N[n] for n in ("VB2", "XCB", "Y", "VCCA", "VD")]
-    s2_plane(top, gnd, rf, others)
+    notch = pya.DBox(cdl.right + 0.8, cdl.bottom, cdr.left - 0.8, ceq["box"].bottom)   # IN's lead from below
+    s2_plane(top, gnd, rf, others, [notch])
     for n in N.values():
         n.draw()
     inn.port("TM1", snap(pq.center().x), snap(pq.center().y), 1.2)
