@@ -513,8 +513,7 @@ def _stage2(ly, S):
     for k, (x, q) in enumerate(zip(xs, ce)):
         ei = N[f"EI{k + 1}"]
         units = [res(top, wre, lre, x + (i - (nre - 1) / 2) * 1.82 - wre / 2, y_re) for i in range(nre)]
-        for lo, hi in units:
-            gnd.box("M1", "M1", lo.left, y_cc - 0.5, lo.right, lo.top)
+        gnd.box("M1", "M1", units[0][0].left, y_cc - 0.5, units[-1][0].right, units[0][0].top)  # into C_C's ring
         hl, hr = units[0][1], units[-1][1]
         bar = pya.DBox(hl.left, hl.bottom - 0.1, hr.right, hl.top + 0.1)
         bars.append(bar)
@@ -640,8 +639,11 @@ def _stage2(ly, S):
     x_ldp = snap(hi3.center().x - 0.82 - 1.64)                     # LD's end on the top edge
     ld.box("TM1", "TM1", x_ch, y_top - 2.5, x_ldp, y_top)
     # XQD under the inner right C_E, R1 up from its emitter beside R3, R2 down from it
-    qd = npn(top, S["XQD"]["Nx"], snap(ceu[3]["box"].right - 3.35), snap(ceu[3]["box"].bottom - 0.8 - 3.78))
-    qc, qb, qe = qd["c"], qd["b"], qd["e"]
+    bd = outline("npn13G2", {"Nx": S["XQD"]["Nx"]})
+    qbox = bd.moved(snap(ceu[3]["box"].right - bd.right), snap(ceu[3]["box"].bottom - 0.8 - bd.top))
+    qd = npn(top, S["XQD"]["Nx"], snap(qbox.left - bd.left), snap(qbox.bottom - bd.bottom))
+    qb, qc = sorted((qd["b"], qd["c"]), key=lambda s_: s_.center().y)   # base below, collector above
+    qe = qd["e"]
     w1, l1 = S["XR1"]["w"], S["XR1"]["l"]
     lo1, hi1 = res(top, w1, l1, x1, snap(qe.center().y - 0.15 + 0.43))
     vcca.box("M1", "M1", hi1.left, hi1.bottom - 0.1, hi1.right, hi1.top + 0.1)
@@ -649,7 +651,7 @@ def _stage2(ly, S):
     vcca.box("TM1", "TM1", snap(hi1.center().x) - 0.82, snap(hi1.center().y) - 0.82, cv.left + BAND,
              snap(hi1.center().y) + 0.82)
     w2, l2 = S["XR2"]["w"], S["XR2"]["l"]
-    x2 = snap(qb.left + 0.975 - 3.35 - 0.55 - w2)                 # poly 0.55 um left of XQD's outline (pSD)
+    x2 = snap(qbox.left - 0.55 - w2)                               # poly 0.55 um left of XQD's outline (pSD)
     lo2, hi2 = res(top, w2, l2, x2, snap(qd["b"].bottom - 1.5 - 0.43 - l2))
     yn = N["Y"]
     yn.box("M1", "M1", lo1.left, lo1.bottom - 0.1, lo1.right, lo1.top + 0.1)
@@ -687,10 +689,12 @@ def _stage2(ly, S):
     # the other bulk units in a band along the bottom edge (PLUS feeds up, one bar over their upper
     # bands), leaving a notch under C_EQ so that IN is reached from below; VD crosses the notch on
     # Metal2-Metal4, under the IN lead
-    y_b = snap(min(ceq["box"].bottom, lo.bottom - 0.2, lo2.bottom - 0.2) - 0.8 - 2 * 5.6 - S["XCD"]["w"])
+    y_b = snap(min(ceq["box"].bottom, lo.bottom - 0.2, lo2.bottom - 0.2, cda.bottom) - 0.8 - 2 * 5.6 - S["XCD"]["w"])
     cdl = s2_array(top, vd, gnd, S["XCD"]["w"], snap(ceq["box"].left - 0.8 - pd + 0.8), y_b, 1, 1, "right", "up")
     cdr = s2_array(top, vd, gnd, S["XCD"]["w"], snap(ceq["box"].right + 0.8), y_b, 2, 1, "left", "up")
     vd.box("TM1", "TM1", cda.left, cdr.top - BAND, cda.left + BAND, cda.bottom)
+    if cda.bottom - cdr.top < 1.64 + 0.1:   # too close for two TopMetal1 bars: one between them
+        vd.box("TM1", "TM1", cda.left, cdr.top - BAND, min(cda.right, cdr.right), cda.bottom + BAND)
     vd.box("TM1", "TM1", cdl.right - BAND, cdl.bottom, cdl.right, cdl.top)   # down the notch's sides,
     vd.box("TM1", "TM1", cdr.left, cdr.bottom, cdr.left + BAND, cdr.top)     # across at the bottom edge
     for x in (cdl.right - 1.0, cdr.left + 1.0):
