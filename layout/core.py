@@ -471,24 +471,25 @@ def _stage2(ly, S):
     c0, c1 = cb[0]["c"], cb[1]["c"]
     for q in cb:   # each strip grown 0.6 um up (away from the emitter bar) along its length: 4.5 mA
         c2.box("M1", "M1", q["c"].left, q["c"].bottom, q["c"].right, q["c"].top + 0.6)
-    c2.box("M1", "M1", c0.right, c0.bottom, c1.left, c0.top)
-    wl, ll = S["XRL"]["w"] / 2, S["XRL"]["l"]
+    c2.box("M1", "M1", c0.right, c0.bottom, c1.left, c0.top + 0.6)
+    yc2 = snap(c0.top + 0.15)                                      # the strips' upper part, 0.75 um
+    wl, ll = S["XRL"]["w"] / 2, S["XRL"]["l"]                     # off the emitter bars
     y_rl = snap(ycb + bc.top - 0.2 + 0.35 + 0.43)                  # poly 0.35 um over the CB ring
     heads = []
     for x, q in zip(xb, cb):
         lo, hi = res(top, wl, ll, x - wl / 2, y_rl)
         heads.append(hi)
         c2.box("M1", "M1", lo.left, lo.bottom - 0.1, lo.right, lo.top + 0.1)
-        c2.box("M2", "M2", lo.left + 0.3, q["c"].bottom + 0.05, lo.right - 0.3, lo.top + 0.1)
+        c2.box("M2", "M2", lo.left + 0.3, yc2 - 0.35, lo.right - 0.3, lo.top + 0.1)
 
-    # ---- LD: the upper contacts on one bus, Metal2-Metal4 (4.5 mA a half), out to the right into
+    # ---- LD: the upper contacts on one bus, Metal2-Metal3 (4.5 mA a half), out to the right into
     # the channel beside C_O, where TopMetal1 takes it up to the top edge
     for hi in heads:
         ld.box("M1", "M1", hi.left, hi.bottom - 0.1, hi.right, hi.top + 0.1)
     y_bus = snap(heads[0].bottom - 0.1)
     x_ch = snap(max(S["XCO"]["w"] / 2 + 5.6, heads[1].right) + 1.0)  # the LD channel's left edge
-    ld.box("M2", "M4", heads[0].left + 0.3, y_bus, x_ch + 2.5, y_bus + 1.6)
-    ld.box("M5", "M5", x_ch, y_bus, x_ch + 2.5, y_bus + 2.5)
+    ld.box("M2", "M3", heads[0].left + 0.3, y_bus, x_ch + 2.5, y_bus + 1.6)
+    ld.box("M4", "M5", x_ch, y_bus, x_ch + 2.5, y_bus + 2.5)
     ld.box("TM1", "TM1", x_ch, y_bus, x_ch + 2.5, y_bus + 2.5)
 
     # ---- C_O above, its PLUS feed down; a Metal5 stub from the feed down to the CB collectors'
@@ -498,7 +499,6 @@ def _stage2(ly, S):
     gnd.region("M1", "M1", co["ring"])
     p = co["plus"]
     c2.box("M5", "TM1", p.left, p.bottom, p.right, p.top)
-    yc2 = snap(c0.center().y)
     c2.box("M5", "M5", -0.5, yc2, 0.5, p.top)
     c2.pad("M1", "M5", 0.0, yc2)
     N["OUT"].box("M5", "M5", co["minus"].left, co["minus"].bottom, co["minus"].right, co["minus"].top)
@@ -606,13 +606,14 @@ def _stage2(ly, S):
     inn.box("M5", "TM1", pq.left, pq.bottom, pq.right, pq.top)   # TopVia1 into the feed
 
     # ---- the CB base bypass: a 2 x 2 array over C_E1 and a column of two over C_E4 (PLUS feeds
-    # down, TopMetal1 spines on the core's side), TopMetal1 from each XCB stack up into its array;
-    # two more units left of C_E1 / C_E2, their spine on the 2 x 2 array's
+    # down, TopMetal1 bars over the lower bands; the left spine on the core's side, the right one
+    # on the far side, away from LD's channel), TopMetal1 from each XCB stack up into its array's
+    # lower corner; two more units left of C_E1 / C_E2, their spine on the 2 x 2 array's
     ocx = mim  # noqa: F841
     y_x = snap(max(ceu[1]["box"].top, ceu[4]["box"].top) + 0.8)
     pit = snap(S["XCX"]["w"] + 2 * 5.6 + 0.8)
     lx = s2_array(top, xcb, gnd, S["XCX"]["w"], snap(-x_fl - 2 * pit + 0.8), y_x, 2, 2, "right")
-    rx = s2_array(top, xcb, gnd, S["XCX"]["w"], x_fl, y_x, 1, 2, "left")
+    rx = s2_array(top, xcb, gnd, S["XCX"]["w"], x_fl, y_x, 1, 2, "right")   # spine away from LD
     lx2 = s2_array(top, xcb, gnd, S["XCX"]["w"], lx.left, snap(y_x - 2 * pit), 1, 2, "right")
     xcb.box("TM1", "TM1", lx2.right - BAND, lx2.bottom, lx2.right, lx.bottom + BAND)
     for sx, arr in ((-1, lx), (1, rx)):
