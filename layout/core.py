@@ -518,7 +518,7 @@ def _stage2(ly, S):
         bar = pya.DBox(hl.left, hl.bottom - 0.1, hr.right, hl.top + 0.1)
         bars.append(bar)
         ei.box("M1", "M1", bar.left, bar.bottom, bar.right, bar.top)
-        ei.box("M2", "M2", x - 1.0, bar.bottom, x + 1.0, q["e"].top - 0.1)
+        ei.box("M2", "M2", x - 0.6, bar.bottom, x + 0.6, q["e"].top - 0.1)   # 1.2 um: 2.25 mA, little over B2
 
     # ---- C_C under the row, PLUS feed up: TopMetal1 from the feed up the middle to a stack on the
     # base strap, which joins the four base strips in line
