@@ -389,13 +389,15 @@ def stage2(ly):
     to its R_E units, which return into C_C's ring; the outer two C_E sit at the row's ends, the
     inner two below them, each fed on one metal. Around the core: the base feed (left) and the
     bleeder (right) in the channels beside C_C, the CB base bypass at both ends of the CB pair,
-    the VCCA units at the top right with the LD and VCCA ports side by side on the top edge, the
-    damped bulk branch and the CB base bias beside them. The Metal1 ground plane fills the cell
-    but keeps clear of all RF wiring."""
+    the VCCA units at the top right with the LD and VCCA ports side by side on the top edge, R_D
+    and one bulk unit under them, the CB base bias beside them, three more bulk units along the
+    bottom edge (a notch under C_EQ free for IN's lead). The Metal1 ground plane fills the cell but
+    keeps 3 um clear of all RF wiring."""
     # Every device size (cells/stage2.spice), name -> PCell parameters in um; "n" is the number of
-    # parallel units. The values that the re-tune moves (R_L and R_EQ length, C_E, C_EQ, C_C and
-    # C_O side) may grow by GROW (a MIM 40 % in side, a resistor 30 % in length): every place below
-    # is computed from this table, and the drawing was checked with all six grown (drc, lvs).
+    # parallel units. Every place below is computed from this table, so the values that the re-tune
+    # moves (C_E, C_EQ, C_C and C_O side, R_EQ and R_L length) may change: the drawing is drc and
+    # lvs clean with all six at 1.4 x and at 0.7 x their values here (each against a schematic
+    # with the same values; design notes, stage-two layout, the re-drawing).
     SIZE = {
         "XREQ": {"w": 2.0, "l": 20.44},            # R_EQ 2.3 kohm
         "XCEQ": {"w": 6.716},                      # C_EQ ~46 fF
@@ -417,7 +419,6 @@ def stage2(ly):
         "XRD": {"w": 20.0, "l": 0.63},             # 11.7 ohm damping
         "XCD": {"w": 40.0, "n": 4},                # bulk units
     }
-    GROW = {"XREQ": 1.3, "XRL": 1.3, "XCE": 1.4, "XCEQ": 1.4, "XCC": 1.4, "XCO": 1.4}  # noqa: F841
     return _stage2(ly, SIZE)
 
 
@@ -513,7 +514,7 @@ def _stage2(ly, S):
     for k, (x, q) in enumerate(zip(xs, ce)):
         ei = N[f"EI{k + 1}"]
         units = [res(top, wre, lre, x + (i - (nre - 1) / 2) * 1.82 - wre / 2, y_re) for i in range(nre)]
-        gnd.box("M1", "M1", units[0][0].left, y_cc - 0.5, units[-1][0].right, units[0][0].top)  # into C_C's ring
+        gnd.box("M1", "M1", units[0][0].left, y_cc - 0.5, units[-1][0].right, units[0][0].top)  # C_C's ring
         hl, hr = units[0][1], units[-1][1]
         bar = pya.DBox(hl.left, hl.bottom - 0.1, hr.right, hl.top + 0.1)
         bars.append(bar)
@@ -609,7 +610,6 @@ def _stage2(ly, S):
     # down, TopMetal1 bars over the lower bands; the left spine on the core's side, the right one
     # on the far side, away from LD's channel), TopMetal1 from each XCB stack up into its array's
     # lower corner; two more units left of C_E1 / C_E2, their spine on the 2 x 2 array's
-    ocx = mim  # noqa: F841
     y_x = snap(max(ceu[1]["box"].top, ceu[4]["box"].top) + 0.8)
     pit = snap(S["XCX"]["w"] + 2 * 5.6 + 0.8)
     lx = s2_array(top, xcb, gnd, S["XCX"]["w"], snap(-x_fl - 2 * pit + 0.8), y_x, 2, 2, "right")
@@ -623,7 +623,8 @@ def _stage2(ly, S):
     # ---- the right side: the CB base bias in a channel right of the bypass column (R3 from XCB up to
     # VCCA at the top edge, R1 from Y up to VCCA, the diode XQD and R2 from Y down to GND under the
     # inner C_E), then the VCCA units (2 x 2, spine on the left: the VCCA port at their upper left
-    # corner, LD beside it on the top edge), R_D under them and the bulk units (2 x 2) under R_D
+    # corner, LD beside it on the top edge), R_D under them, one bulk unit under R_D and three in a
+    # band along the bottom edge
     y_top = snap(max(co["box"].top, lx.top, rx.top) + 3.2)
     x3 = snap(rx.right + 1.0)                                      # R3's poly, left edge
     x1 = snap(x3 + 1.82)                                           # R1's
@@ -681,17 +682,20 @@ def _stage2(ly, S):
     vcca.box("M2", "M2", hid.left, hid.bottom - 0.1, hid.left + 2.0, cv.bottom + BAND)
     vcca.pad("M2", "TM1", snap(hid.left + 1.0), snap(cv.bottom + 1.0))
     pd = snap(S["XCD"]["w"] + 2 * 5.6 + 0.8)
-    cda = s2_array(top, vd, gnd, S["XCD"]["w"], cv.left, snap(lod.bottom - 0.1 - 1.2 - pd + 0.8), 1, 1, "left")
+    y_da = snap(lod.bottom - 0.1 - 1.2 - pd + 0.8)
+    cda = s2_array(top, vd, gnd, S["XCD"]["w"], cv.left, y_da, 1, 1, "left")
     vd.box("M1", "M1", lod.left, lod.bottom - 0.1, lod.right, lod.top + 0.1)
     vd.box("M2", "M2", lod.left, cda.top - BAND, lod.left + 2.0, lod.top + 0.1)
     vd.pad("M2", "TM1", snap(lod.left + 1.0), snap(cda.top - 1.0))
     vd.box("TM1", "TM1", cda.left, cda.bottom, cda.left + BAND, cda.top)
     vd.box("TM1", "TM1", cda.left, cda.top - BAND, snap(lod.left + 1.0) + 0.82, cda.top)
     # the other bulk units in a band along the bottom edge (PLUS feeds up, one bar over their upper
-    # bands), leaving a notch under C_EQ so that IN is reached from below; VD crosses the notch on
-    # Metal2-Metal4, under the IN lead
-    y_b = snap(min(ceq["box"].bottom, lo.bottom - 0.2, lo2.bottom - 0.2, cda.bottom) - 0.8 - 2 * 5.6 - S["XCD"]["w"])
-    cdl = s2_array(top, vd, gnd, S["XCD"]["w"], snap(ceq["box"].left - 0.8 - pd + 0.8), y_b, 1, 1, "right", "up")
+    # bands), leaving a notch under C_EQ so that IN is reached from below; VD crosses the notch's
+    # foot on Metal2-Metal4, under any lead into it
+    y_b = snap(min(ceq["box"].bottom, lo.bottom - 0.2, lo2.bottom - 0.2, cda.bottom) - 0.8
+               - 2 * 5.6 - S["XCD"]["w"])
+    x_cdl = snap(ceq["box"].left - 0.8 - pd + 0.8)
+    cdl = s2_array(top, vd, gnd, S["XCD"]["w"], x_cdl, y_b, 1, 1, "right", "up")
     cdr = s2_array(top, vd, gnd, S["XCD"]["w"], snap(ceq["box"].right + 0.8), y_b, 2, 1, "left", "up")
     vd.box("TM1", "TM1", cda.left, cdr.top - BAND, cda.left + BAND, cda.bottom)
     if cda.bottom - cdr.top < 1.64 + 0.1:   # too close for two TopMetal1 bars: one between them
@@ -700,7 +704,7 @@ def _stage2(ly, S):
     vd.box("TM1", "TM1", cdr.left, cdr.bottom, cdr.left + BAND, cdr.top)     # across at the bottom edge
     for x in (cdl.right - 1.0, cdr.left + 1.0):
         vd.pad("M2", "TM1", snap(x), snap(cdr.bottom + 1.0))
-    vd.box("M2", "M4", snap(cdl.right - 1.4), snap(cdr.bottom + 0.6), snap(cdr.left + 1.4), snap(cdr.bottom + 1.4))
+    vd.box("M2", "M4", cdl.right - 1.4, cdr.bottom + 0.6, cdr.left + 1.4, cdr.bottom + 1.4)
 
     # VB2: the base feed's lower contacts down the left channel and out to the left edge on Metal2
     vb2 = N["VB2"]
