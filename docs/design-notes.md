@@ -307,3 +307,63 @@ every other net) in build/extracted/stage2.spice from `signoff extract signoff/s
 Trap met on the way, not a design failure: two KLayout runs of layout/core.py at once clash in
 the kit's PCell library start-up (`FileNotFoundError: /tmp/bondpad_code_pre.py`): draw one at a
 time.
+
+### The re-drawing for the re-cut schematic (J0 = 0.75 mA, the LD port)
+
+Drawn by `stage2()` in layout/core.py (commit b08c5a2); wiring figures as above, from
+`signoff extract signoff/stage2.toml`; gains and NF at tt from `signoff sim
+signoff/okadualband.toml sparam|noise --corner tt --samples 0` (stage two and esd_half extracted)
+and the same with `--schematic`.
+
+8. **Four targets under the kit devices' own extraction (B2, MID, C2, NEQ; EI all but).** Cause:
+   a probe cell of bare PCells, every terminal its own net (`signoff extract` on a scratch
+   configuration, the same Magic run), gives C_C's plates 5.97 fF (top) and 10.59 fF (bottom),
+   C_E's 1.98 / 2.39 fF, an npn13G2 Nx = 3 0.80 fF on its base, 0.87 on its collector, 1.56 on
+   its emitter, an Nx = 8 2.08 / 2.26 / 3.85 fF. With these sizes and plate sides no placement
+   takes B2 under 9.2 fF (C_C's top plate and four bases), MID under 11.2 (four CE collectors, two
+   CB emitters), C2 under 10.0 (two CB collectors and C_O's top plate, item 7), NEQ under 13.1
+   (two bottom plates, item 7), an EI under 3.5 (3.9 with its three R_E contacts): the targets of
+   8, 8, 8, 8 and 4 fF are below them. Fix: none by placement (open: smaller plates or the other
+   plate side, a schematic change). What placement took away: IN 3.95 (target 4, met), NEQ 13.74,
+   B2 12.09, MID 16.01, C2 15.90, EI1..EI4 6.07 / 7.51 / 7.46 / 6.10, OUT 9.53, LD 15.13 fF, in
+   181 x 174 um (31 465 um2, was 62 500). Gains 16.54 / 13.13 dB at 24 / 60 GHz, NF 2.86 / 5.71
+   dB (extracted); 18.59 / 13.97 dB, 2.75 / 5.46 dB with `--schematic`; 18.28 / 13.59 dB with
+   esd_half extracted and stage two's schematic (scratch configuration), so stage two's
+   extraction costs 1.74 / 0.47 dB (item 7: 2.5 / 3.4 dB on the earlier circuit). Where it goes,
+   from stage two's schematic with one lumped capacitor to GND per net (sparam tt, scratch
+   copies, at the first cut's values): B2 12.3 fF -1.03 / -0.37 dB, NEQ 13.9 fF -1.14 / -0.50,
+   C2 16.0 fF -0.24 / -0.90, OUT 9.5 fF -0.12 / -0.55, MID 16.5 fF -0.01 / -0.05, IN 4.4 fF
+   -0.30 / +0.56, the four EI (6.2-7.6 fF) +0.32 / +0.55, LD 17.4 fF +0.05 / +0.53 dB (LD's
+   capacitance raises the peaking inductor's effect at 60 GHz). s11_24 reads -6.60 dB extracted
+   (row -7): -6.64 dB with stage two's schematic, so that miss is esd_half's extraction.
+9. **pSD.b (drc): the R_E units 0.09 um from C_C's ring.** Cause: the ring was placed 0.3 um
+   under the R_E poly, but the rppd draws pSD 0.61 um beyond its poly and the ring 0.03 um beyond
+   its Activ. Fix: the ring's pSD 0.32 um under the R_E units'.
+10. **npnG2.d1, npnG2.d2, CntB.e, then pSD.b and EXTB.c (drc): the base feed and the bleeder
+    beside the CE row, R2 beside XQD.** Cause: their poly 0.3 um from the npn13G2's outline;
+    unrelated GatPoly and SalBlock need 0.9 um to TRANS, the rppd's pSD and EXTBlock 0.31 um to
+    the npn's pSD. Fix: poly 0.55 um outside the npn13G2's outline.
+11. **TM1.b (drc): the right bypass column 0.8 um from the VCCA units.** Cause: TopMetal1 bars
+    over both arrays' bands faced each other across one ring gap (TopMetal1 space 1.64 um). Fix:
+    a 4.8 um channel between the arrays, which holds R3 and R1.
+12. **MID in two halves (lvs: 7 npn13G2 against 6).** Cause: each CE collector went up only to
+    the CB above it, so each CB emitter and its CE pair were a net of their own. Fix: the two
+    middle CE collector strips joined in line.
+13. **XCB on GND, Y on XCB (lvs).** Cause: the diode's XCB strap rose across the inner C_E's ring
+    (Metal1, GND), and Y's Metal2 crossed XCB's Metal2 left of the diode. Fix: XCB joined on
+    Metal1 right of the diode and taken up right of the ring; Y on Metal2 only.
+14. **The lower bypass column open (lvs).** Cause: its TopMetal1 spine ended at its upper unit's
+    lower band, 20 um short of the array above. Fix: the spine over the column's whole side band.
+15. **R_E units reached GND only through the substrate (lvs).** Cause: the Metal1 ground plane
+    also kept 1 um off the other nets' Metal2-Metal4, and VB2's line to the left edge cut it in
+    two: C_C's ring and the R_E returns in one piece, the GND port in the other. Fix: the plane
+    keeps clear only of other nets' Metal1 (bias and supply lines may run over it), keeps only
+    pieces that touch GND's own Metal1, and the drawing gives one GND Metal1 piece (checked).
+16. **The re-tune range (drc, lvs).** With the six re-tune values at 0.7 x: an R_E unit's return
+    fell beside the narrower C_C ring (each dropped straight onto it), fix one return bar under a
+    CE's units; XQD's base open, because `npn()` tells base from collector by strip height and an
+    Nx = 1 has both 0.24 um, fix the lower strip taken as the base; the bottom band of bulk units
+    rose into the unit under R_D, fix the band under it too; two TopMetal1 bars 0.8 um apart,
+    fix one bar. Checked drc and lvs clean with C_E, C_EQ, C_C, C_O and R_EQ, R_L all at 1.4 x
+    (37 948 um2) and all at 0.7 x (30 750 um2), each drawn from the scaled table against a
+    schematic with the same values (a scratch script, not committed).
