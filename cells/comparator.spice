@@ -1,74 +1,104 @@
-* comparator: two resistively loaded preamplifier stages, a StrongARM latch and a NOR SR hold,
-* all sg13_lv at VDDL. OUT = 1 when V(INP) > V(INN). The latch evaluates while CLK is low
+* comparator: three resistively loaded NMOS preamplifier stages, a StrongARM latch and a NOR SR
+* hold, all sg13_lv at VDDL. OUT = 1 when V(INP) > V(INN). The latch evaluates while CLK is low
 * (PHI = not CLK), so it decides on the falling CLK edge; while CLK is high the latch resets
 * (both outputs high) and the SR pair holds, so OUT holds to the next falling edge.
-* Input common mode 0.85-1.05 V (VREF = VDDL - 0.26 V): NMOS inputs, tail node >= 0.4 V.
-* Offset budget 1.2 mV 3 sigma (0.4 mV 1 sigma): input pair 0.32 mV (Avt 3.9 mV um on 300 um^2),
-* stage two 1.0 mV / 9 = 0.11 mV, latch ~5.5 mV / 45 = 0.12 mV, loads < 0.05 mV -> ~0.36 mV.
-* Memory: every preamp pole ~3 ns or faster, so the output of a trial settles from the previous
-* trial's 60 mV overdrive within the 50 ns the contract gives (design notes, bias item 8).
-* Supply current 0.26 mA at tt with the bench's clock and output stdcell buffers (cmp_offset).
+* Headroom (DR-12): INP = VREF = VDDL - IREF x Rref sits 0.23 V (fast corners, Rref low) to
+* 0.29 V (slow) under VDDL, and a pair's drain must stay V_DS,sat (~0.14 V at fast_hot, weak
+* inversion) above its source = VREF - V_GS (V_GS ~0.20 V at fast_hot). So a stage's load drop
+* is held near 0.2 V (0.22 V at tt, 0.25 V at fast_hot) and its gain to (gm/I) x drop ~ 3..5;
+* the offset is won back with area and a third stage, not with gain per stage. V_DS - V_DS,sat
+* of every preamp device >= 0.063 V settled and >= 0.036 V over a whole clock period (the
+* latch's kick included), at all five corners (bench cmp_vds, schematic).
+* Offset (1.2 mV at 3 sigma): input pair 504 um^2, 0.25 mV sigma; stage two 70 um^2, 0.66 mV
+* / 4.4 = 0.15 mV; stage three 30 um^2, 1.0 mV / 15 = 0.07 mV; latch 2.9 mV / 41 = 0.07 mV
+* (gains of tt); loads < 0.05 mV -> ~0.31 mV sigma expected. Measured: see docs/records/
+* cmp_offset.txt (make cmp-offset, 16 seeds at tt and fast_hot).
+* Memory: group delay of the three stages 3.05 ns at tt, 3.3 ns at slow_hot (scratch AC,
+* balanced input), so a trial settling with 10 ns from the previous trial's 60 mV overdrive
+* is decided right at every corner (cmp_memory, mem_ok = 1).
+* Supply current 0.33 mA at tt, 0.41 mA at fast_hot, with the bench's clock and output stdcell
+* buffers (cmp_offset, no mismatch): the third stage and the faster first stage cost 70 uA
+* over the 0.26 mA of the first cut.
 .subckt comparator INP INN CLK OUT VDDL GND
 
-* ---- bias: resistor into an lv diode, ~12 uA at tt (70 kohm rppd, w=1u); tails mirror x12 / x8
-* (unit 2u/2u, tails 24u/2u and 16u/2u: V_DS,sat ~0.15 V against >= 0.4 V at slow_cold)
-XRB VDDL NB GND rppd w=1u l=271u
-XMB NB NB GND GND sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMT1 T1 NB GND GND sg13_lv_nmos w=24u l=2u ng=4 as=5.28p ad=5.28p ps=29.68u pd=29.68u
-XMT2 T2 NB GND GND sg13_lv_nmos w=16u l=2u ng=2 as=3.52p ad=3.52p ps=19.78u pd=19.78u
+* ---- bias: 75 kohm rppd (w=1u) into a 4u/2u lv diode, 10.9 uA at tt (8.8..13.3 uA over the
+* corners: the drop I x R_L follows (VDDL - V_GS)/R_B, R cancels, +13 % at fast_hot); tails
+* mirror x14 / x8 / x5 (L = 2u; tail nodes >= 0.53 V against V_DS,sat 0.14..0.23 V: margin
+* >= 0.39 V, cmp_vds)
+XRB VDDL NB GND rppd w=1u l=288u
+XMB NB NB GND GND sg13_lv_nmos w=4u l=2u
+XMT1 T1 NB GND GND sg13_lv_nmos w=56u l=2u ng=14
+XMT2 T2 NB GND GND sg13_lv_nmos w=32u l=2u ng=8
+XMT3 T3 NB GND GND sg13_lv_nmos w=20u l=2u ng=5
 
-* ---- preamp stage one: pair 300u/1u (ng=20): 300 um^2 as before (the area sets the offset),
-* W/L 300 puts ~75 uA per side (tt) in weak inversion (0.25 uA/sq): gm ~2 mS for a fast stage one.
-* Its gate charge still kicks the 2.6 kohm VREF input by ~10 mV when a 60 mV step at VREP moves
-* the tail node; that relaxes with ~9 ns (0.2-0.3 mV left 50 ns later, fast_cold). Separate
-* instances so their mismatch is independent.
-XM1 O1N INP T1 GND sg13_lv_nmos w=300u l=1u ng=20 as=66p ad=66p ps=371u pd=371u
-XM2 O1P INN T1 GND sg13_lv_nmos w=300u l=1u ng=20 as=66p ad=66p ps=371u pd=371u
-* loads: 5.5 kohm rppd (w=2u, 84 um^2 each): gain ~9, output CM VDDL - 0.41 V (tt), which leaves
-* the pair V_DS 0.12 V at tt but only 0.06 / 0.04 V at fast_cold / fast_hot (triode there: a
-* known miss, design notes item 8); tau 5.5k x ~0.5 pF ~3 ns (the first cut's 20 kohm loads
-* against its 20u/4u stage two made ~30 ns, the memory of design notes item 8)
-XRL1 VDDL O1N GND rppd w=2u l=42.2u
-XRL2 VDDL O1P GND rppd w=2u l=42.2u
+* ---- stage one: pair 360u/1.4u (ng=20, 504 um^2: sigma(dVt) 0.25 mV for the pair, the
+* offset's main term), 82 uA a side at tt in weak inversion (0.33 uA/sq, gm/I ~28/V at tt);
+* its gate charge kicks the 2.6 kohm VREF input by ~0.2 mV of the old sign at a decision
+* (cmp_memory, tt). Separate instances so their mismatch is independent.
+XM1 O1N INP T1 GND sg13_lv_nmos w=360u l=1.4u ng=20
+XM2 O1P INN T1 GND sg13_lv_nmos w=360u l=1.4u ng=20
+* loads 2.64 kohm rppd (6u wide: load mismatch x nUt < 0.05 mV): drop 0.22 V at tt, 0.245 V at
+* fast_hot, where the pair keeps V_DS 0.203 V against V_DS,sat 0.139 V (cmp_vds, fast_hot);
+* gain 4.4 (tt) / 3.9 (fast_hot), tau 1.7 ns into stage two's gates
+XRL1 VDDL O1N GND rppd w=6u l=60.5u
+XRL2 VDDL O1P GND rppd w=6u l=60.5u
 
-* ---- preamp stage two: pair 30u/1u (ng=3, 30 um^2: offset ~1 mV, /9 at the input, a quarter
-* of the old gate load), ~50 uA each, 7.5 kohm loads: gain ~5, total ~45 (O2P rises when
-* INP > INN); output CM ~0.83 V (tt), V_DS >= 0.34 V, tau ~1 ns.
-XM3 O2P O1N T2 GND sg13_lv_nmos w=30u l=1u ng=3 as=6.6p ad=6.6p ps=37.1u pd=37.1u
-XM4 O2N O1P T2 GND sg13_lv_nmos w=30u l=1u ng=3 as=6.6p ad=6.6p ps=37.1u pd=37.1u
-XRL3 VDDL O2P GND rppd w=2u l=57.7u
-XRL4 VDDL O2N GND rppd w=2u l=57.7u
-* kick-back filter: 100 fF MIM on each latch input (8.2 um square); the latch's gate charge
-* otherwise swings O2P/O2N and can flip a small decision; 7.5k x 0.15 pF ~1 ns.
-XCK1 O2P GND cap_cmim w=8.2u l=8.2u
-XCK2 O2N GND cap_cmim w=8.2u l=8.2u
+* ---- stage two: pair 70u/1u (ng=10, 70 um^2: 0.66 mV / 4.4 at the input; the first cut of
+* this cell at 100 um^2 loaded stage one into deciding the cmp_memory trials at slow_cold with
+* the old sign), 47 uA a side; loads 4.25 kohm (drop 0.20 V, 10 mV under stage one's, so
+* its V_DS >= 0.296 V, margin >= 0.13 V); gain 3.4 (tt) / 3.1 (fast_hot), O2P rises when
+* INP > INN.
+XM3 O2P O1N T2 GND sg13_lv_nmos w=70u l=1u ng=10
+XM4 O2N O1P T2 GND sg13_lv_nmos w=70u l=1u ng=10
+XRL3 VDDL O2P GND rppd w=3u l=49u
+XRL4 VDDL O2N GND rppd w=3u l=49u
+
+* ---- stage three: pair 30u/1u (ng=3, 1.0 mV / 15 at the input), 29 uA a side, loads
+* 5.85 kohm (drop 0.17 V, 0.03 V under stage two's: V_DS >= 0.32 V, margin >= 0.16 V settled,
+* which the latch's kick eats down to 0.036 V at fast_hot for ~1 ns as it fires, cmp_vds);
+* gain 2.75 (tt) / 2.47 (fast_hot), total 41 / 30; O3P rises when INP > INN. It drives the
+* latch's input pair directly (no filter caps: with 50 fF on each input the -1 mV trials of
+* cmp_memory reached the latch with 1.3 instead of 3.9 mV at slow_cold). Without this stage
+* the latch's offset (~9 mV with its first-cut 0.13u devices, 2.9 mV now) / the two stages'
+* gain of ~12 at fast_hot would have cost ~0.25 mV sigma.
+XM5 O3P O2N T3 GND sg13_lv_nmos w=30u l=1u ng=3
+XM6 O3N O2P T3 GND sg13_lv_nmos w=30u l=1u ng=3
+XRL5 VDDL O3P GND rppd w=2u l=45u
+XRL6 VDDL O3N GND rppd w=2u l=45u
 
 * ---- clock: PHI = not CLK (lv inverter, 1.68u/1.1u to drive the latch tail and resets)
 XMCP PHI CLK VDDL VDDL sg13_lv_pmos w=1.68u l=0.13u as=0.5712p ad=0.5712p ps=4.04u pd=4.04u
 XMCN PHI CLK GND GND sg13_lv_nmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u
 
-* ---- StrongARM latch: input pair 2u/0.5u (offset ~5.5 mV, /28 referred to the input), tail
-* 4u/0.13u on PHI; cross-coupled 2u/0.13u; 1u reset PMOS on the outputs and the inner nodes.
-* The side whose input is higher discharges first: LA falls when O2P > O2N (INP > INN).
-XM7 PA O2P TL GND sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM8 PB O2N TL GND sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM9 TL PHI GND GND sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM10 LA LB PA GND sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM11 LB LA PB GND sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM12 LA LB VDDL VDDL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM13 LB LA VDDL VDDL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM14 LA PHI VDDL VDDL sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM15 LB PHI VDDL VDDL sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM16 PA PHI VDDL VDDL sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM17 PB PHI VDDL VDDL sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- StrongARM latch: input pair 8u/1u, cross-coupled 4u/0.5u (nmos and pmos), tail 1u/1u on
+* PHI, 4u/0.13u reset PMOS on the outputs and the inner nodes. Input-referred offset 2.9 mV
+* sigma (scratch deck: the latch alone, 16 seeds, tt); the first cut's 0.13u cross-coupled
+* devices gave ~9 mV there, set by the kit's absolute dL mismatch (2 nm on 130 nm), which no
+* width reduces. The slow 1u/1u tail lets the input pair integrate before the cross-coupled
+* pairs regenerate, and keeps the losing side's common-mode fall from reaching the buffers.
+* The side whose input is higher discharges first: LA falls when O3P > O3N (INP > INN).
+XM7 PA O3P TL GND sg13_lv_nmos w=8u l=1u
+XM8 PB O3N TL GND sg13_lv_nmos w=8u l=1u
+XM9 TL PHI GND GND sg13_lv_nmos w=1u l=1u
+XM10 LA LB PA GND sg13_lv_nmos w=4u l=0.5u
+XM11 LB LA PB GND sg13_lv_nmos w=4u l=0.5u
+XM12 LA LB VDDL VDDL sg13_lv_pmos w=4u l=0.5u
+XM13 LB LA VDDL VDDL sg13_lv_pmos w=4u l=0.5u
+XM14 LA PHI VDDL VDDL sg13_lv_pmos w=4u l=0.13u
+XM15 LB PHI VDDL VDDL sg13_lv_pmos w=4u l=0.13u
+XM16 PA PHI VDDL VDDL sg13_lv_pmos w=4u l=0.13u
+XM17 PB PHI VDDL VDDL sg13_lv_pmos w=4u l=0.13u
 
 * ---- latch buffers: identical inverters on LA and LB, so both latch outputs see the same,
 * state-independent load (a NAND SR loaded LA and LB differently with its state, which made a
 * >12 mV hysteresis). SA = not LA, SB = not LB: both low in reset, one rises on a decision.
-XIAP SA LA VDDL VDDL sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
-XIAN SA LA GND GND sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u
-XIBP SB LB VDDL VDDL sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
-XIBN SB LB GND GND sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u
+* Skewed low (pmos 0.42u, nmos 1.1u, threshold ~0.4 V): the winning side dips to 0.56 V at
+* slow_cold while the latch regenerates; the losing buffer's glitch stays <= 0.04 V (cmp_vds
+* scratch copy, balanced input, five corners).
+XIAP SA LA VDDL VDDL sg13_lv_pmos w=0.42u l=0.13u
+XIAN SA LA GND GND sg13_lv_nmos w=1.1u l=0.13u
+XIBP SB LB VDDL VDDL sg13_lv_pmos w=0.42u l=0.13u
+XIBN SB LB GND GND sg13_lv_nmos w=1.1u l=0.13u
 * ---- SR hold: two NOR2 (series PMOS 1.68u, NMOS 0.55u). QB = NOR(SA, Q), Q = NOR(SB, QB):
 * SA high (INP > INN) clears QB and sets Q; both low (reset) holds.
 XR1P1 R1 SA VDDL VDDL sg13_lv_pmos w=1.68u l=0.13u as=0.5712p ad=0.5712p ps=4.04u pd=4.04u

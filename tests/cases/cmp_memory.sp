@@ -11,13 +11,25 @@
 *   +60  -1  -60  +1  +60  -1  -60  +1 mV   -> expected 1 0 0 1 1 0 0 1
 * (at t < 100 ns the input sits at -60 mV, so the first trial also swings 120 mV.)
 * At a decision the -1 / +1 mV trials still carry 61 mV x exp(-5) = 0.4 mV of the step.
-* Prints dec1..dec8 (1 = OUT high), mem_ok (1 when all eight are right) and the stage-two
-* input and stage-two differentials just before each decision (vin_k, vd2_k, mV, INP side +).
+* Prints dec1..dec8 (1 = OUT high), mem_ok (1 when all eight are right) and the input at the
+* pins and the latch's input (the last preamp stage's output, O3P - O3N) just before each
+* decision (vin_k, vdl_k, mV, INP side +).
 .param iref = 100u
 .param rrep = 130
 .param tau = 10n
+* VDDL: the board's source through the stated pin model (benches/include/supply_pin.inc, DR-14).
+* The die's own VDDL decoupling sits in bias_dac and esd_half, which this deck leaves out; as the
+* stand-in for the rest of the die: 4 x 2.4 pF cap_rfcmim (40u x 40u, 9.6 pF at tt) behind a 5 ohm
+* rppd damping resistor (40u x 0.5u), and 1.0 pF undamped (one 26u x 26u unit) on the rail.
 vsl vddl_src 0 {vddl}
-rsl vddl_src vddl 0.05
+.include benches/include/supply_pin.inc
+xpl vddl_src vddl supply_pin
+xdr vddl vdc 0 rppd w=40u l=0.5u
+xdc1 vdc 0 0 cap_rfcmim w=40u l=40u
+xdc2 vdc 0 0 cap_rfcmim w=40u l=40u
+xdc3 vdc 0 0 cap_rfcmim w=40u l=40u
+xdc4 vdc 0 0 cap_rfcmim w=40u l=40u
+xdc5 vddl 0 0 cap_rfcmim w=26u l=26u
 * Rref: two 1.3 kohm units (as in bias_dac), IREF sink
 xrf1 vddl rfm 0 rppd w=2u l=9.789u
 xrf2 rfm inp 0 rppd w=2u l=9.789u
@@ -50,10 +62,10 @@ xbclk clk clka vddl 0 sg13g2_buf_1
 xc inp inn clk out vddl 0 comparator
 xbo cmp_out out vddl 0 sg13g2_buf_1
 .control
-save v(cmp_out) v(inp) v(inn) v(vddl_src) v(xc.o2p) v(xc.o2n) v(xc.o1p) v(xc.o1n)
+save v(cmp_out) v(inp) v(inn) v(vddl_src) v(xc.o3p) v(xc.o3n)
 tran 0.1n 900n
 let vd = mean(v(vddl_src))
-let vd2 = v(xc.o2p) - v(xc.o2n)
+let vdl = v(xc.o3p) - v(xc.o3n)
 let vdin = v(inp) - v(inn)
 let want = vector(8)
 let want[0] = 1
@@ -70,16 +82,16 @@ while k < 8
   let tr = 195e-9 + 100e-9 * k
   let tl = 150e-9 + 100e-9 * k - 0.3e-9
   meas tran vdec find v(cmp_out) at=$&tr
-  meas tran vo2 find vd2 at=$&tl
+  meas tran vol find vdl at=$&tl
   meas tran vin find vdin at=$&tl
   let dec = floor(vdec / vd + 0.5)
   let kk = k + 1
   let ex = want[k]
-  let vo2mv = vo2 * 1e3
+  let volmv = vol * 1e3
   let vinmv = vin * 1e3
   echo "dec$&kk = $&dec"
   echo "vin$&kk = $&vinmv"
-  echo "vd2_$&kk = $&vo2mv"
+  echo "vdl_$&kk = $&volmv"
   if dec = ex
     let nok = nok + 1
   end

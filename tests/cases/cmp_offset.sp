@@ -4,8 +4,19 @@
 * then a staircase from -2.0 to +2.0 mV in 0.1 mV steps, one decision a step: the first
 * step decided high is the offset (+-0.05 mV). Prints dec1..dec4 (1 = OUT high) and
 * cmp_offset_mv (99 when no decision flips).
+* VDDL: the board's source through the stated pin model (benches/include/supply_pin.inc, DR-14).
+* The die's own VDDL decoupling sits in bias_dac and esd_half, which this deck leaves out; as the
+* stand-in for the rest of the die: 4 x 2.4 pF cap_rfcmim (40u x 40u, 9.6 pF at tt) behind a 5 ohm
+* rppd damping resistor (40u x 0.5u), and 1.0 pF undamped (one 26u x 26u unit) on the rail.
 vsl vddl_src 0 {vddl}
-rsl vddl_src vddl 0.05
+.include benches/include/supply_pin.inc
+xpl vddl_src vddl supply_pin
+xdr vddl vdc 0 rppd w=40u l=0.5u
+xdc1 vdc 0 0 cap_rfcmim w=40u l=40u
+xdc2 vdc 0 0 cap_rfcmim w=40u l=40u
+xdc3 vdc 0 0 cap_rfcmim w=40u l=40u
+xdc4 vdc 0 0 cap_rfcmim w=40u l=40u
+xdc5 vddl 0 0 cap_rfcmim w=26u l=26u
 * common mode VREF = VDDL - 0.26 V
 vcm cm 0 {vddl - 0.26}
 vdif dp cm pwl(
