@@ -11,8 +11,9 @@
 * latch's kick included), at all five corners (bench cmp_vds, schematic).
 * Offset (1.2 mV at 3 sigma): input pair 504 um^2, 0.25 mV sigma; stage two 70 um^2, 0.66 mV
 * / 4.4 = 0.15 mV; stage three 30 um^2, 1.0 mV / 15 = 0.07 mV; latch 2.9 mV / 41 = 0.07 mV
-* (gains of tt); loads < 0.05 mV -> ~0.31 mV sigma expected. Measured: see docs/records/
-* cmp_offset.txt (make cmp-offset, 16 seeds at tt and fast_hot).
+* (gains of tt); loads < 0.05 mV -> ~0.31 mV sigma expected. Measured (cmp_offset, 16 fixed
+* seeds, make cmp-offset, docs/records/cmp_offset.txt): sigma 0.236 mV, 3 sigma 0.71 mV at tt;
+* sigma 0.260 mV, 3 sigma 0.78 mV at fast_hot; all 32 runs completed.
 * Memory: group delay of the three stages 3.05 ns at tt, 3.3 ns at slow_hot (scratch AC,
 * balanced input), so a trial settling with 10 ns from the previous trial's 60 mV overdrive
 * is decided right at every corner (cmp_memory, mem_ok = 1).
