@@ -44,11 +44,11 @@ XM2 O1P INN T1 GND sg13_lv_nmos w=360u l=1.4u ng=20
 XRL1 VDDL O1N GND rppd w=6u l=60.5u
 XRL2 VDDL O1P GND rppd w=6u l=60.5u
 
-* ---- stage two: pair 70u/1u (ng=10, 70 um^2: 0.66 mV / 4.4 at the input; the first cut of
-* this cell at 100 um^2 loaded stage one into deciding the cmp_memory trials at slow_cold with
-* the old sign), 47 uA a side; loads 4.25 kohm (drop 0.20 V, 10 mV under stage one's, so
-* its V_DS >= 0.296 V, margin >= 0.13 V); gain 3.4 (tt) / 3.1 (fast_hot), O2P rises when
-* INP > INN.
+* ---- stage two: pair 70u/1u (ng=10, 70 um^2: 0.66 mV / 4.4 at the input; at 100 um^2 its
+* gates slowed stage one to 2.0 ns and cmp_memory's +1 mV trial at slow_cold reached the latch
+* with the old sign, -1.2 mV), 47 uA a side; loads 4.25 kohm (drop 0.20 V, ~20 mV under stage
+* one's: V_DS >= 0.296 V, margin >= 0.15 V settled, 0.12 V over the period, cmp_vds); gain
+* 3.4 (tt) / 3.1 (fast_hot), O2P rises when INP > INN.
 XM3 O2P O1N T2 GND sg13_lv_nmos w=70u l=1u ng=10
 XM4 O2N O1P T2 GND sg13_lv_nmos w=70u l=1u ng=10
 XRL3 VDDL O2P GND rppd w=3u l=49u
@@ -58,8 +58,8 @@ XRL4 VDDL O2N GND rppd w=3u l=49u
 * 5.85 kohm (drop 0.17 V, 0.03 V under stage two's: V_DS >= 0.32 V, margin >= 0.16 V settled,
 * which the latch's kick eats down to 0.036 V at fast_hot for ~1 ns as it fires, cmp_vds);
 * gain 2.75 (tt) / 2.47 (fast_hot), total 41 / 30; O3P rises when INP > INN. It drives the
-* latch's input pair directly (no filter caps: with 50 fF on each input the -1 mV trials of
-* cmp_memory reached the latch with 1.3 instead of 3.9 mV at slow_cold). Without this stage
+* latch's input pair directly (no filter caps: with 50 fF on each input cmp_memory's +1 mV
+* trial at slow_cold reached the latch with 1.3 mV, without them 3.9 mV). Without this stage
 * the latch's offset (~9 mV with its first-cut 0.13u devices, 2.9 mV now) / the two stages'
 * gain of ~12 at fast_hot would have cost ~0.25 mV sigma.
 XM5 O3P O2N T3 GND sg13_lv_nmos w=30u l=1u ng=3
@@ -73,9 +73,10 @@ XMCN PHI CLK GND GND sg13_lv_nmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd
 
 * ---- StrongARM latch: input pair 8u/1u, cross-coupled 4u/0.5u (nmos and pmos), tail 1u/1u on
 * PHI, 4u/0.13u reset PMOS on the outputs and the inner nodes. Input-referred offset 2.9 mV
-* sigma (scratch deck: the latch alone, 16 seeds, tt); the first cut's 0.13u cross-coupled
-* devices gave ~9 mV there, set by the kit's absolute dL mismatch (2 nm on 130 nm), which no
-* width reduces. The slow 1u/1u tail lets the input pair integrate before the cross-coupled
+* sigma (scratch deck: the latch alone, 16 seeds, tt); the first cut's latch gave 8.3 mV there
+* (11 of 16 seeds within +-15 mV) and a 4x wider copy still 7.2 mV: the kit's mismatch adds
+* an absolute dL (2 nm sigma, 1.5 % of 0.13u) that width does not shrink, so the cross-coupled
+* devices are 0.5u long. The slow 1u/1u tail lets the input pair integrate before the cross-coupled
 * pairs regenerate, and keeps the losing side's common-mode fall from reaching the buffers.
 * The side whose input is higher discharges first: LA falls when O3P > O3N (INP > INN).
 XM7 PA O3P TL GND sg13_lv_nmos w=8u l=1u
