@@ -1,10 +1,10 @@
 * cmp_memory: does the comparator decide on the previous trial's overdrive? (owner: bias)
 * The comparator alone, its inputs fed through the real source impedances of the top:
 *   INP = IREF node: Rref = 2 x 1.3 kohm rppd units in series from VDDL, the bench sinks IREF;
-*   INN = VREP node: Rrep = 10 x 1.3 kohm rppd units in parallel from VDDL, the replica sinks
-*   I_rep. The replica is a collector (hundreds of kohm, ~60 fF against 130 ohm): here a bench
+*   INN = VREP node: Rrep = 15 x 1.3 kohm rppd units in parallel from VDDL, the replica sinks
+*   I_rep. The replica is a collector (hundreds of kohm, ~60 fF against 87 ohm): here a bench
 *   current sink whose steps settle exponentially with the replica's ~10 ns time constant from
-*   each rising CLK edge. INP - INN = VREF - VREP = (I_rep - 20 IREF) x Rrep (0 at 2 mA).
+*   each rising CLK edge. INP - INN = VREF - VREP = (I_rep - 30 IREF) x Rrep (0 at 3 mA).
 * 10 MHz clock through 50 ohm and a stdcell buffer, as in the top; the input moves on the
 * rising edge (100 n, 200 n, ...), the comparator decides on the falling edge 50 ns later.
 * Settled INP - INN per period (nominal Rrep), decided at 150, 250, ... 850 ns:
@@ -15,7 +15,7 @@
 * pins and the latch's input (the last preamp stage's output, O3P - O3N) just before each
 * decision (vin_k, vdl_k, mV, INP side +).
 .param iref = 100u
-.param rrep = 130
+.param rrep = 86.7
 .param tau = 10n
 * VDDL: the board's source through the stated pin model (benches/include/supply_pin.inc, DR-14).
 * The die's own VDDL decoupling sits in bias_dac and esd_half, which this deck leaves out; as the
@@ -34,7 +34,7 @@ xdc5 vddl 0 0 cap_rfcmim w=26u l=26u
 xrf1 vddl rfm 0 rppd w=2u l=9.789u
 xrf2 rfm inp 0 rppd w=2u l=9.789u
 isink inp 0 {iref}
-* Rrep: ten 1.3 kohm units in parallel
+* Rrep: fifteen 1.3 kohm units in parallel (bias_dac)
 xrp1 vddl inn 0 rppd w=2u l=9.789u
 xrp2 vddl inn 0 rppd w=2u l=9.789u
 xrp3 vddl inn 0 rppd w=2u l=9.789u
@@ -45,9 +45,14 @@ xrp7 vddl inn 0 rppd w=2u l=9.789u
 xrp8 vddl inn 0 rppd w=2u l=9.789u
 xrp9 vddl inn 0 rppd w=2u l=9.789u
 xrp10 vddl inn 0 rppd w=2u l=9.789u
-* replica current: 20 IREF + dV/Rrep (a larger replica current pulls INN down); each step an exponential from its rising edge
+xrp11 vddl inn 0 rppd w=2u l=9.789u
+xrp12 vddl inn 0 rppd w=2u l=9.789u
+xrp13 vddl inn 0 rppd w=2u l=9.789u
+xrp14 vddl inn 0 rppd w=2u l=9.789u
+xrp15 vddl inn 0 rppd w=2u l=9.789u
+* replica current: 30 IREF + dV/Rrep (a larger replica current pulls INN down); each step an exponential from its rising edge
 * (INP - INN = dV: -60 -> +60 -> -1 -> -60 -> +1 -> +60 -> -1 -> -60 -> +1 mV)
-irep0 inn 0 {20*iref - 60m/rrep}
+irep0 inn 0 {30*iref - 60m/rrep}
 irep1 inn 0 exp(0 {120m/rrep} 100n {tau} 10u {tau})
 irep2 inn 0 exp(0 {-61m/rrep} 200n {tau} 10u {tau})
 irep3 inn 0 exp(0 {-59m/rrep} 300n {tau} 10u {tau})

@@ -1,5 +1,5 @@
 * cmp_offset: the comparator alone (owner: bias). INP is fed like VREF (2.6 kohm rppd from a
-* VDDL-referred source), INN like VREP (130 ohm); the 10 MHz clock passes 50 ohm and a stdcell
+* VDDL-referred source), INN like VREP (87 ohm, Rrep); the 10 MHz clock passes 50 ohm and a stdcell
 * buffer, OUT a stdcell buffer. Periods 1-4: INP - INN = +0.5, -0.5, +0.5, -0.5 mV (1 mV apart);
 * then a staircase from -2.0 to +2.0 mV in 0.1 mV steps, one decision a step: the first
 * step decided high is the offset (+-0.05 mV). Prints dec1..dec4 (1 = OUT high) and
@@ -34,7 +34,7 @@ vdif dp cm pwl(
 + 4401n 2.0m 4500.8n 2.0m
 + )
 xrp dp inp 0 rppd w=2u l=19.82u
-xrn cm inn 0 rppd w=2u l=0.74u
+xrn cm inn 0 rppd w=2u l=0.40u
 vclk clks 0 pulse({vddl} 0 50n 0.2n 0.2n 49.8n 100n)
 rclk clks clka 50
 xbclk clk clka vddl 0 sg13g2_buf_1

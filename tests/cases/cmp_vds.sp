@@ -1,7 +1,7 @@
 * cmp_vds: headroom of every preamplifier device of the comparator at the balanced input (DR-12).
 * The comparator alone, its inputs fed as in the top (and as in cmp_memory): INP = IREF node,
 * Rref = 2 x 1.3 kohm rppd units in series from VDDL with the bench sinking IREF; INN = VREP,
-* Rrep = 10 x 1.3 kohm units in parallel from VDDL with the bench sinking 20 IREF, so
+* Rrep = 15 x 1.3 kohm units in parallel from VDDL with the bench sinking 30 IREF, so
 * INP = INN = VDDL - IREF x Rref, on the corner's rppd (the input common mode is highest at
 * the fast corners, where Rref is low and VDDL high). 10 MHz clock through 50 ohm and a stdcell
 * buffer, as in the top.
@@ -37,7 +37,7 @@ xdc5 vddl 0 0 cap_rfcmim w=26u l=26u
 xrf1 vddl rfm 0 rppd w=2u l=9.789u
 xrf2 rfm inp 0 rppd w=2u l=9.789u
 isink inp 0 {iref}
-* Rrep: ten 1.3 kohm units in parallel, the replica's current 20 IREF (balance)
+* Rrep: fifteen 1.3 kohm units in parallel (bias_dac), the replica's current 30 IREF (balance)
 xrp1 vddl inn 0 rppd w=2u l=9.789u
 xrp2 vddl inn 0 rppd w=2u l=9.789u
 xrp3 vddl inn 0 rppd w=2u l=9.789u
@@ -48,7 +48,12 @@ xrp7 vddl inn 0 rppd w=2u l=9.789u
 xrp8 vddl inn 0 rppd w=2u l=9.789u
 xrp9 vddl inn 0 rppd w=2u l=9.789u
 xrp10 vddl inn 0 rppd w=2u l=9.789u
-irep inn 0 {20*iref}
+xrp11 vddl inn 0 rppd w=2u l=9.789u
+xrp12 vddl inn 0 rppd w=2u l=9.789u
+xrp13 vddl inn 0 rppd w=2u l=9.789u
+xrp14 vddl inn 0 rppd w=2u l=9.789u
+xrp15 vddl inn 0 rppd w=2u l=9.789u
+irep inn 0 {30*iref}
 vclk clks 0 pulse({vddl} 0 50n 0.2n 0.2n 49.8n 100n)
 rclk clks clka 50
 xbclk clk clka vddl 0 sg13g2_buf_1
