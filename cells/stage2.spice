@@ -5,7 +5,7 @@
 * Unit resistors as in stage1 (DR-13): R_E from the 267 ohm unit RE_U, the feed from the 8 kohm RB_U.
 * Drawn by layout/core.py (build/gds/stage2.gds): the extracted layout carries the wiring
 * capacitance now, so this schematic holds the devices only (LVS refuses ideal elements). The
-* drawing puts RE_U at l = 1.285 um and RB_U at 15.48 um (the kit's 5 nm grid; LVS: within 1 %).
+* drawing puts RE_U at l = 0.765 um and RB_U at 15.48 um, both on the kit's 5 nm grid.
 .subckt stage2 IN OUT LD VB2 VCCA GND
 * --- interstage equaliser (DR-8): series R_EQ || C_EQ, then the MIM coupling C_C into the base.
 *     Driven through lna's interstage inductor Lp: C_EQ in series with the base capacitance

@@ -7,18 +7,25 @@ protection capacitance out at 24 and at 60 GHz) co-designed with a two-stage cas
 LNA into a 50 Ω port. Its bias calibrates itself at enable: a 6-bit current-steering DAC sets
 the bias line of the stages and of an npn13G2 replica, a latch comparator compares the
 replica's current with a reference current from the board, and a SAR search in synthesisable
-SystemVerilog trims the code. This is the first cut (architecture.md section 7, step 1): the
-whole circuit as schematic transistors with the logic in the loop, every row measured; nothing
-is drawn yet.
+SystemVerilog trims the code. This is step 2 of architecture.md section 7: the whole circuit on
+real supplies (every supply through its pin model, damped on-chip decoupling), the RF-path MIMs
+as the kit's RF model, wire-load estimates on every net nothing extracts, and the LNA core
+(`stage1`, `stage2`) and the protection half (`esd_half`) drawn from the kit's PCells and
+simulated extracted; the Verilog-A model, the logic's own bench and flow and the datasheet are
+step 3.
 
 ```
- RFIN ─┬── C_B ── Ls ──┬── [stage 1: CE(R_E‖C_E)+CB, Le, R load] ── Lp ── EQ ── [stage 2: CE(R_E‖C_E)+CB, R load] ── C ── RFOUT
- pad   │               │ B (base)      ^ VB1 (rppd feed)                                  ^ VB2 (rppd feed)              50 Ω
-  esd_half ─ Lsh ─ GND esd_half               └──── master npn ── bias line ── replica npn (4 x Nx=1) ── Rrep ── VREP
-  (pad half)          (base half)                  ^ I_DAC                                                         │
+ RFIN ─┬── C_B ── Ls ──┬── [stage 1: 4 CE(R_E‖C_E)+CB, Le, R load] ── Lp ── EQ ── [stage 2: 4 CE(R_E‖C_E)+CB, R load] ── C ── RFOUT
+ pad   │               │ B (base)      ^ VB1 (rppd feed)   │ LD1                            ^ VB2 (rppd feed)   │ LD2        50 Ω
+  esd_half ─ Lsh ─ GND esd_half                            Lpk1 ── VCCA                                         Lpk2 ── VCCA
+  (pad half)          (base half)                  master npn ── bias line ── replica npn (4 x Nx=1) ── Rrep ── VREP
+                                                    ^ I_DAC                                                       │
                                           bias DAC (6 bit + DONE half unit) <── D[5:0], DONE ── SAR logic <── CMP ── comparator
                                                                                           ^ EN, CLK               ^ VREF = VDDL − IREF·Rref
- esd_half: npn13G2 base-collector diodes (Nx = 8, emitter tied to base): GND → node and node → VDDL.
+ esd_half: npn13G2 base-collector diodes (Nx = 8, emitter tied to base): GND → node and node → VDDL, with VDDL's RF MIM units.
+ Stage one 4 x npn13G2 Nx=2 (6 mA), stage two 4 x Nx=3 (9 mA), replica 4 x Nx=1 (3 mA): all at J0 = 0.75 mA per emitter.
+ Inductors (Le, Lp, Ls, Lsh, the shunt-peaking Lpk1/Lpk2) are lumped Q = 12 models outside the drawn core.
+ Every supply (VCCA, VCCB, VDDL) reaches the die through 0.5 nH and 0.5 Ω; each is decoupled on chip (RF units and a damped bulk branch).
  Every logic pin is driven or received by a kit stdcell (sg13g2_buf_1/2); the SAR runs in Icarus through ngspice's d_cosim.
 ```
 
