@@ -118,4 +118,23 @@ XMOP OUT QB VDDL VDDL sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36
 XMON OUT QB GND GND sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u
 XMDP QD Q VDDL VDDL sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
 XMDN QD Q GND GND sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u
+
+* ---- estimated wire loads (the comparator is never drawn; Metal1-2 lines ~0.1 fF/um over
+* substrate, the devices' own junctions are in their lines): the preamp nodes run along their
+* wide pairs, the latch nodes are short
+CWI1 INP GND 5f                               ; INP: ~50 um from the IREF pin's node to the 360 um pair
+CWI2 INN GND 5f                               ; INN: ~50 um from VREP to the pair
+CW1P O1P GND 4f                               ; O1P/O1N: ~40 um along stage one's loads and stage two's gates
+CW1N O1N GND 4f
+CW2P O2P GND 3f                               ; O2P/O2N: ~30 um
+CW2N O2N GND 3f
+CW3P O3P GND 2f                               ; O3P/O3N: ~20 um to the latch inputs
+CW3N O3N GND 2f
+CWT1 T1 GND 3f                                ; tails: ~30 um across each pair
+CWT2 T2 GND 2f
+CWT3 T3 GND 2f
+CWNB NB GND 5f                                ; NB: ~50 um, the bias line to three tails
+CWLA LA GND 1f                                ; latch nodes: ~10 um each
+CWLB LB GND 1f
+CWPH PHI GND 3f                               ; PHI: ~30 um to the latch tail and the resets
 .ends comparator
