@@ -5,12 +5,13 @@
 * reads the comparator's held, buffered output at the end: high (replica above reference)
 * clears the bit, low keeps it. It leaves the sources at the found code with DONE high, prints
 * "code = N" and sets the variable trim_code for the deck.
-* Its transients integrate with gear: with the trapezoid rule the master npn13G2 (0.75 mA,
-* self-heating) stopped on "timestep too small" in 2 of 16 mismatch samples (dr1_ratio, tt); the
-* deck's own analyses after the search run with the default trapezoid rule again.
+* Its transients integrate with gear at reltol 1e-4: with the trapezoid rule the master npn13G2
+* (0.75 mA, self-heating) stopped on "timestep too small" in 2 of 16 mismatch samples (dr1_ratio,
+* tt), with gear alone in 1 of 16 at tt and 1 of 16 at slow_hot; the deck's own analyses after the
+* search run with the default trapezoid rule and reltol again.
 .control
 op
-option method=gear
+option method=gear reltol=1e-4
 let trim_v = v(vddl_src)
 set trim_vl = "$&trim_v"
 set trim_code = 0
@@ -55,6 +56,6 @@ alter vtc1 = trim_b*$trim_vl
 let trim_b = trim_c - 2*floor(trim_c/2)
 alter vtc0 = trim_b*$trim_vl
 alter vtdone = $trim_vl
-option method=trapezoidal
+option method=trapezoidal reltol=1e-3
 echo "code = $trim_code"
 .endc
