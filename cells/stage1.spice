@@ -31,10 +31,10 @@ XRE4A EI4 E GND rppd w=1e-6 l=0.765e-6
 XRE4B EI4 E GND rppd w=1e-6 l=0.765e-6
 * C_E: RF MIM across each R_E (bottom plate at E): at 60 GHz the degeneration is Le, not R_E;
 *     small plates (DR-11: each plate's substrate part and inductance load E), a partial bypass at 24 GHz
-XCE1 EI1 E GND cap_rfcmim w=1.4e-05 l=1.4e-05      ; ~0.2 pF
-XCE2 EI2 E GND cap_rfcmim w=1.4e-05 l=1.4e-05
-XCE3 EI3 E GND cap_rfcmim w=1.4e-05 l=1.4e-05
-XCE4 EI4 E GND cap_rfcmim w=1.4e-05 l=1.4e-05
+XCE1 EI1 E GND cap_rfcmim w=16.35e-6 l=16.35e-6      ; ~0.2 pF
+XCE2 EI2 E GND cap_rfcmim w=16.35e-6 l=16.35e-6
+XCE3 EI3 E GND cap_rfcmim w=16.35e-6 l=16.35e-6
+XCE4 EI4 E GND cap_rfcmim w=16.35e-6 l=16.35e-6
 * --- common-base device: two Nx = 8 (16 emitters, 0.375 mA/emitter). Its V_BC is ~+0.15 V (base
 *     1.88 V, collector 1.74 V): at 1 mA/emitter (one Nx = 6) it sat in high injection and the
 *     60 GHz gain was 3.7 dB lower. Mismatch does not matter here, two instances for Nx <= 10.
@@ -61,7 +61,7 @@ XCX8 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 * --- permanent bleeder on the mid-node: ~0.11 mA whenever VCCA is up (DR-3)
 XRBL MID GND GND rppd w=1e-6 l=5.425e-6 b=5    ; 10 kohm (bent five times, = l 38.89 um straight)
 * --- load: ~130 ohm to LD, ~0.78 V drop at 6 mA (tuned with the equaliser and the peaking inductor)
-XRL LD OUT GND rppd w=8e-6 l=3.2e-06        ; 126 ohm
+XRL LD OUT GND rppd w=8e-6 l=3.03e-6        ; 126 ohm
 * --- VCCA decoupling beside the load (DR-14): four 20 um RF MIM units hold the load's top at RF
 *     ground (~0.2 - j2 ohm at 24 GHz, ~0.2 + j0.6 ohm at 60 GHz with stage two's four); a damped bulk
 *     branch, 4 x 2.4 pF in series with 11.7 ohm, takes the Q out of the pin's 0.5 nH against the

@@ -11,9 +11,9 @@
 *     Driven through lna's interstage inductor Lp: C_EQ in series with the base capacitance
 *     resonates with Lp above 24 GHz, R_EQ damps it and passes the low frequencies, so the
 *     24 GHz gain drops while 60 GHz keeps its gain.
-XREQ IN NEQ GND rppd w=2e-6 l=2.512e-05        ; R_EQ 2.3 kohm
-XCEQ IN NEQ GND cap_rfcmim w=4.671e-06 l=4.671e-06   ; C_EQ ~46 fF
-XCC B2 NEQ GND cap_rfcmim w=4e-05 l=4e-05      ; C_C 0.6 pF coupling (DC block, 1.7 V -> 1.05 V)
+XREQ IN NEQ GND rppd w=2e-6 l=24.44e-6        ; R_EQ 2.3 kohm
+XCEQ IN NEQ GND cap_rfcmim w=4.905e-6 l=4.905e-6   ; C_EQ ~46 fF
+XCC B2 NEQ GND cap_rfcmim w=35.35e-6 l=35.35e-6      ; C_C 0.6 pF coupling (DC block, 1.7 V -> 1.05 V)
 * --- base feed: 3 x RB_U in parallel = 2.667 kohm for 12 emitters (R_B x emitters = 32 kohm)
 XRB1 VB2 B2 GND rppd w=0.5e-6 l=15.48e-6      ; RB_U 8 kohm
 XRB2 VB2 B2 GND rppd w=0.5e-6 l=15.48e-6
@@ -37,10 +37,10 @@ XRE3C EI3 GND GND rppd w=1e-6 l=0.765e-6
 XRE4A EI4 GND GND rppd w=1e-6 l=0.765e-6
 XRE4B EI4 GND GND rppd w=1e-6 l=0.765e-6
 XRE4C EI4 GND GND rppd w=1e-6 l=0.765e-6
-XCE1 EI1 GND GND cap_rfcmim w=7.035e-06 l=7.035e-06  ; ~70 fF: 1/(2 pi R_E C_E) ~ 23 GHz
-XCE2 EI2 GND GND cap_rfcmim w=7.035e-06 l=7.035e-06
-XCE3 EI3 GND GND cap_rfcmim w=7.035e-06 l=7.035e-06
-XCE4 EI4 GND GND cap_rfcmim w=7.035e-06 l=7.035e-06
+XCE1 EI1 GND GND cap_rfcmim w=8.45e-6 l=8.45e-6  ; ~70 fF: 1/(2 pi R_E C_E) ~ 23 GHz
+XCE2 EI2 GND GND cap_rfcmim w=8.45e-6 l=8.45e-6
+XCE3 EI3 GND GND cap_rfcmim w=8.45e-6 l=8.45e-6
+XCE4 EI4 GND GND cap_rfcmim w=8.45e-6 l=8.45e-6
 * --- common-base device: two Nx = 8 (0.5 mA/emitter), out of high injection at its low V_BC
 XQC C2 XCB MID GND npn13G2 Nx=8
 XQC2 C2 XCB MID GND npn13G2 Nx=8
@@ -61,9 +61,9 @@ XCX8 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 XRBL MID GND GND rppd w=1e-6 l=38.89e-6        ; 10 kohm bleeder (DR-3)
 * --- load, sized with the 50 ohm port: 100 ohm || 50 ohm = 33 ohm at RF, 0.8 V drop at 8 mA;
 *     8 mA x 33 ohm = 0.27 V peak at the port sets the output P1dB (DR-9)
-XRL LD C2 GND rppd w=10e-6 l=2.6e-06        ; 100 ohm
+XRL LD C2 GND rppd w=10e-6 l=3.13e-6        ; 100 ohm
 * --- output block (bottom plate on the port side, which the 50 ohm load holds)
-XCO C2 OUT GND cap_rfcmim w=2.84e-05 l=2.84e-05      ; 0.6 pF
+XCO C2 OUT GND cap_rfcmim w=26.72e-6 l=26.72e-6      ; 0.6 pF
 * --- VCCA decoupling beside the load (DR-14), as in stage1: four RF units and a damped bulk branch
 XCV1 VCCA GND GND cap_rfcmim w=20e-6 l=20e-6   ; 0.6 pF RF unit
 XCV2 VCCA GND GND cap_rfcmim w=20e-6 l=20e-6

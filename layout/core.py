@@ -399,13 +399,13 @@ def stage2(ly):
     # lvs clean with all six at 1.4 x and at 0.7 x their values here (each against a schematic
     # with the same values; design notes, stage-two layout, the re-drawing).
     SIZE = {
-        "XREQ": {"w": 2.0, "l": 20.44},            # R_EQ 2.3 kohm
-        "XCEQ": {"w": 6.716},                      # C_EQ ~46 fF
-        "XCC": {"w": 25.25},                       # C_C 0.6 pF
+        "XREQ": {"w": 2.0, "l": 24.44},            # R_EQ 2.3 kohm
+        "XCEQ": {"w": 4.905},                      # C_EQ ~46 fF
+        "XCC": {"w": 35.35},                       # C_C 0.6 pF
         "XRB": {"w": 0.5, "l": 15.48, "n": 3},     # RB_U 8 kohm
         "XQ": {"Nx": 3},                           # CE, four instances
         "XRE": {"w": 1.0, "l": 0.765, "n": 3},     # RE_U 267 ohm, per CE
-        "XCE": {"w": 6.336},                       # C_E ~70 fF per CE
+        "XCE": {"w": 8.45},                       # C_E ~70 fF per CE
         "XQC": {"Nx": 8},                          # CB, two instances
         "XQD": {"Nx": 1},                          # the CB base's diode
         "XR1": {"w": 1.0, "l": 41.0},              # 10.5 kohm
@@ -413,8 +413,8 @@ def stage2(ly):
         "XR3": {"w": 1.0, "l": 78.04},             # 20 kohm
         "XCX": {"w": 10.0, "n": 8},                # CB base bypass units
         "XRBL": {"w": 1.0, "l": 38.89},            # 10 kohm bleeder
-        "XRL": {"w": 10.0, "l": 3.2},              # R_L 100 ohm, drawn as two halves of w / 2
-        "XCO": {"w": 23.15},                       # C_O 0.6 pF
+        "XRL": {"w": 10.0, "l": 3.13},              # R_L 100 ohm, drawn as two halves of w / 2
+        "XCO": {"w": 26.72},                       # C_O 0.6 pF
         "XCV": {"w": 20.0, "n": 4},                # VCCA RF decoupling units
         "XRD": {"w": 20.0, "l": 0.63},             # 11.7 ohm damping
         "XCD": {"w": 40.0, "n": 4},                # bulk units
@@ -824,12 +824,12 @@ def stage1(ly):
         "XQD": {"Nx": 1},                         # cascode-base diode
         "XRB": {"w": 0.5, "l": 15.48},            # XRB1, XRB2: RB_U base-feed unit, 8 kohm (*)
         "XRE": {"w": 1.0, "l": 0.765},            # XRE1A-XRE4B: RE_U, 267 ohm, 2 a CE
-        "XCE": {"w": 11.68},                      # XCE1-XCE4: C_E, one RF MIM a CE (square)
+        "XCE": {"w": 16.35},                      # XCE1-XCE4: C_E, one RF MIM a CE (square)
         "XR1": {"w": 1.0, "l": 20.365, "b": 1},   # divider top, 10.8 kohm
         "XR2": {"w": 1.0, "l": 14.5, "b": 1},     # divider bottom, 7.8 kohm
         "XR3": {"w": 1.0, "l": 18.56, "b": 3},    # cascode-base feed, 20 kohm
         "XRBL": {"w": 1.0, "l": 5.425, "b": 5},   # mid-node bleeder, 10 kohm
-        "XRL": {"w": 8.0, "l": 3.8},              # load, 126 ohm
+        "XRL": {"w": 8.0, "l": 3.03},              # load, 126 ohm
         "XCX": {"w": 10.0},                       # XCX1-XCX8: cascode-base bypass units
         "XCV": {"w": 20.0},                       # XCV1-XCV4: VCCA RF decoupling units
         "XRD": {"w": 20.0, "l": 0.63},            # damping resistor of the bulk branch
