@@ -396,8 +396,9 @@ def stage2(ly):
     # Every device size (cells/stage2.spice), name -> PCell parameters in um; "n" is the number of
     # parallel units. Every place below is computed from this table, so the values that the re-tune
     # moves (C_E, C_EQ, C_C and C_O side, R_EQ and R_L length) may change: the drawing is drc and
-    # lvs clean with all six at 1.4 x and at 0.7 x their values here (each against a schematic
-    # with the same values; design notes, stage-two layout, the re-drawing).
+    # lvs clean with all six at 0.7 x their values here, and with C_E alone at 5.5, 6.0, 7.0, 8.0,
+    # 9.0 and 10.0 um (each against a schematic with the same values; design notes, stage-two
+    # layout, the re-drawing, items 16 and 17). With all six at 1.4 x, or C_O alone at 1.4 x, not.
     SIZE = {
         "XREQ": {"w": 2.0, "l": 24.44},            # R_EQ 2.3 kohm
         "XCEQ": {"w": 4.905},                      # C_EQ ~46 fF
@@ -608,17 +609,22 @@ def _stage2(ly, S):
 
     # ---- the CB base bypass: a 2 x 2 array over C_E1 and a column of two over C_E4 (PLUS feeds
     # down, TopMetal1 bars over the lower bands; the left spine on the core's side, the right one
-    # on the far side, away from LD's channel), TopMetal1 from each XCB stack up into its array's
-    # lower corner; two more units left of C_E1 / C_E2, their spine on the 2 x 2 array's
+    # on the far side, away from LD's channel), TopMetal1 from each XCB stack up and out to its
+    # array's lower corner; two more units left of C_E1 / C_E2, their spine on the 2 x 2 array's.
+    # The leads run out at the arrays' lower edge (over the outer C_E), but never higher than
+    # TopMetal1's space (1.64 um) under the foot of LD's TopMetal1 at y_bus (its channel stands over
+    # the right lead); when C_E is taller, a riser on the array's side band at x_fl climbs the rest
     y_x = snap(max(ceu[1]["box"].top, ceu[4]["box"].top) + 0.8)
     pit = snap(S["XCX"]["w"] + 2 * 5.6 + 0.8)
     lx = s2_array(top, xcb, gnd, S["XCX"]["w"], snap(-x_fl - 2 * pit + 0.8), y_x, 2, 2, "right")
     rx = s2_array(top, xcb, gnd, S["XCX"]["w"], x_fl, y_x, 1, 2, "right")   # spine away from LD
     lx2 = s2_array(top, xcb, gnd, S["XCX"]["w"], lx.left, snap(y_x - 2 * pit), 1, 2, "right")
     xcb.box("TM1", "TM1", lx2.right - BAND, lx2.bottom, lx2.right, lx.bottom + BAND)
+    y_ld = min(y_x, snap(y_bus - 1.64 - BAND))                    # the leads' lower edge
     for sx, arr in ((-1, lx), (1, rx)):
-        xcb.box("TM1", "TM1", sx * (xs_st - 0.82), yx - 0.82, sx * (xs_st + 0.82), arr.bottom + BAND)
-        xcb.box("TM1", "TM1", sx * (xs_st - 0.82), arr.bottom, sx * x_fl + sx * BAND, arr.bottom + BAND)
+        xcb.box("TM1", "TM1", sx * (xs_st - 0.82), yx - 0.82, sx * (xs_st + 0.82), y_ld + BAND)
+        xcb.box("TM1", "TM1", sx * (xs_st - 0.82), y_ld, sx * (x_fl + BAND), y_ld + BAND)
+        xcb.box("TM1", "TM1", sx * x_fl, y_ld, sx * (x_fl + BAND), arr.bottom + BAND)
 
     # ---- the right side: the CB base bias in a channel right of the bypass column (R3 from XCB up to
     # VCCA at the top edge, R1 from Y up to VCCA, the diode XQD and R2 from Y down to GND under the

@@ -599,3 +599,29 @@ and the same with `--schematic`.
     fix one bar. Checked drc and lvs clean with C_E, C_EQ, C_C, C_O and R_EQ, R_L all at 1.4 x
     (37 948 um2) and all at 0.7 x (30 750 um2), each drawn from the scaled table against a
     schematic with the same values (a scratch script, not committed).
+17. **TM1.b (drc) at C_E = 8.45 um: the right XCB lead 1.105 um under LD's TopMetal1.** Seen at
+    (21.726, 13.177) with the frozen re-tune table; clean at C_E = 6.336 um. The two shapes (from
+    the marker's edge pair and the merged TopMetal1 of build/gds/stage2.gds) were not EI landings
+    but XCB and LD. Cause: each XCB stack (at x = +-20.6 um, out of the CE row) was led up to its
+    bypass array's lower band and out along it; that band sits 0.8 um over the outer C_E's ring, so
+    the lead's top rose with C_E (at C_E / 2 + 8.4 um). On the right, LD's TopMetal1 stands in its
+    channel (x 19.96-22.46 um) right over that lead, from the LD bus at y_bus = 13.73 um, which C_E
+    does not move: under 1.64 um of space for C_E above 7.38 um, and touching from 10.66 um (both
+    computed from the drawing). Fix: the leads' level capped at 1.64 um under LD's foot (their top
+    at y_bus - 1.64 um), and a riser on the array's side band at x_fl that climbs the rest when C_E
+    is taller; up to C_E = 7.38 um the drawing is as before. No RF net moves: extracted (`signoff
+    extract signoff/stage2.toml`, before / after) EI1-EI4 6.89 / 8.49 / 8.46 / 6.90, B2 14.62, NEQ
+    19.83, MID 16.39, C2 16.66, OUT 11.54, IN 3.89 fF both times; LD 16.01 -> 15.92, XCB 56.70 ->
+    56.61 fF. Tried and not kept: the lead out along the stack's own level, then up the side band
+    (also clean at C_E = 6.0, 7.0, 8.0, 8.45 and 9.0 um), which ran 3.4 um over the EI1 / EI4
+    landings: EI1 / EI4 7.02 / 7.04 fF. Checked (`signoff run signoff/stage2.toml --only
+    drc,lvs,pex`, the table's XCE and the schematic's four XCE lines edited together in scratch
+    runs, then restored): drc, lvs, pex pass at C_E = 5.5, 6.0, 7.0, 8.0, 8.45, 9.0 and 10.0 um,
+    and with all six re-tune values at 0.7 x; the old drawing in the same loop passed at 6.0 and
+    7.0 um and failed TM1.b at 8.0 and 9.0 um. Open, not mended here: item 16's 1.4 x no longer
+    holds for this table, before this change as after (all six at 1.4 x: lvs and 14 drc rules fail
+    before, 13 after; C_O alone at 1.4 x, 37.41 um: TM1.b where LD's channel, x_ch = C_O / 2 + 6.6
+    um, meets the right bypass column at x_fl = 28.555 um, which holds only up to C_O = 35.6 um,
+    computed). `signoff run signoff/stage2.toml` (drc, lvs, pex, the vce row at five corners,
+    extracted): SIGNOFF PASS, vce_max 1.348 V at fast_cold (at most 1.4 V; 1.209-1.348 V over the
+    corners).
