@@ -8,7 +8,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from signoff_run import ROOT, CONFIG
+from signoff_run import ROOT, CONFIG, JOBS
 import re
 import subprocess
 
@@ -20,26 +20,34 @@ FIELDS = ['code', 'err_pct', 'lock_us', 'err_before_pct', 'vce_max_v', 'power_mw
 def main():
     out = Path(sys.argv[1])
     corner = sys.argv[2]
+    folder = f'build/records/cal_mismatch_{corner}'
     cmd = ['signoff', 'sim', CONFIG, 'cal', '--corner', corner, '--samples', str(SAMPLES),
-           '-j', '2', '--out', f'build/records/cal_mismatch_{corner}']
+           '-j', str(JOBS), '--out', folder]
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    # signoff prints one summary line for the samples; each run's figures are in its own
+    # post.log (name = value) and run.log (vce_max_v)
     rows = {}
-    for line in proc.stdout.splitlines():
-        m = re.match(r'cal (\S+?)(?: sample (\d+))?: (\w+=.*)$', line)
-        if not m or m.group(1) != corner:
-            continue
+    base = ROOT / folder / 'spec' / 'cal'
+    for key, name in [('nominal', corner)] + [(i, f'{corner}_sample_{i}') for i in range(1, SAMPLES + 1)]:
         vals = {}
-        for item in m.group(3).split(', '):
-            k, _, v = item.partition('=')
-            try:
-                vals[k] = float(v)
-            except ValueError:
-                vals[k] = v
-        rows['nominal' if m.group(2) is None else int(m.group(2))] = vals
+        for log in ('run.log', 'post.log'):
+            path = base / name / log
+            if path.is_file():
+                for m in re.finditer(r'^(\w+) = (\S+)$', path.read_text(errors='replace'), re.M):
+                    try:
+                        vals[m.group(1)] = float(m.group(2))
+                    except ValueError:
+                        pass
+        if 'err_pct' in vals:
+            rows[key] = vals
     out.parent.mkdir(parents=True, exist_ok=True)
     with out.open('w') as fh:
-        fh.write(f'# cal over {SAMPLES} fixed mismatch seeds, corner {corner}, schematic, '
-                 f'{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC\n')
+        # what signoff simulated: its own line names the cells run from their schematics (the
+        # drawn cells of the models configuration run extracted)
+        what = next((l for l in proc.stdout.splitlines() if l.startswith('Not a sign-off.')),
+                    'signoff printed no line naming what it simulated')
+        fh.write(f'# cal over {SAMPLES} fixed mismatch seeds, corner {corner}, '
+                 f'{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC\n# {what}\n')
         fh.write(f'# {" ".join(cmd)}\n')
         fh.write('# sample, ' + ', '.join(FIELDS) + '\n')
         misses = []

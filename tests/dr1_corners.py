@@ -9,6 +9,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
+from signoff_run import JOBS
 from test_dr1_ratio import ROOT, SAMPLES, run_samples
 
 CORNERS = ('tt', 'slow_hot', 'fast_cold')
@@ -16,9 +17,9 @@ CORNERS = ('tt', 'slow_hot', 'fast_cold')
 
 def main():
     out = Path(sys.argv[1])
-    lines = [f'# DR-1 ratio I_core / I_rep over {SAMPLES} fixed seeds a corner, schematic, '
-             f'{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC',
-             '# signoff sim signoff/okadualband.toml dr1_ratio --corner C --samples 16 -j 2',
+    lines = [f'# DR-1 ratio I_core / I_rep over {SAMPLES} fixed seeds a corner, bias_dac from its '
+             f'schematic, the stages extracted, {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC',
+             f'# signoff sim signoff/okadualband.toml dr1_ratio --corner C --samples 16 -j {JOBS}',
              '# corner, samples, mean, sigma/mean %, 3 sigma %, worst deviation %, mean vs tt %']
     ref = None
     for corner in CORNERS:

@@ -1,10 +1,14 @@
 """Run one of the project's benches through `signoff sim` and read back its figures."""
+import os
 import re
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = 'signoff/okadualband.toml'
+# ngspice runs at once for a test of several corners or seeds (one thread each): all cores but
+# one, at most 5 (the five corners), at least 1. A count of cores, never a time.
+JOBS = max(1, min(5, (os.cpu_count() or 2) - 1))
 
 
 def sim(bench, corners='tt', out=None, at=None, jobs=1):

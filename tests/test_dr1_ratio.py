@@ -6,12 +6,14 @@ the mean, sigma/mean and the worst deviation from the mean. The architecture's b
 this spread is 1.9 % (3 sigma, random, replica-to-core area); a miss is printed and recorded
 here, not hidden. The test fails only when a simulation fails (or prints no ratio).
 
-At most two ngspice runs at once on the shared machine: signoff gets -j 2."""
+signoff gets -j JOBS (tests/signoff_run.py: all cores but one, at most 5)."""
 import json
 import pathlib
 import re
 import statistics
 import subprocess
+
+from signoff_run import JOBS
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "tests" / "dr1"
@@ -20,7 +22,7 @@ SAMPLES = 16
 
 def run_samples(corner="tt", out=OUT):
     cmd = ["signoff", "sim", "signoff/okadualband.toml", "dr1_ratio", "--corner", corner,
-           "--samples", str(SAMPLES), "-j", "2", "--out", str(out.relative_to(ROOT))]
+           "--samples", str(SAMPLES), "-j", str(JOBS), "--out", str(out.relative_to(ROOT))]
     run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     print(run.stdout[-2000:])
     assert run.returncode == 0, run.stdout + run.stderr

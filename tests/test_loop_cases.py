@@ -6,7 +6,7 @@ corner. Needs build/rtl/sar_cal.vvp (make rtl). Slow: about two minutes a run.
 """
 import pytest
 
-from signoff_run import sim
+from signoff_run import sim, JOBS
 
 CORNERS = 'tt,fast_cold,fast_hot'
 VCE_MAX = 1.4
@@ -14,12 +14,12 @@ VCE_MAX = 1.4
 
 @pytest.fixture(scope='module')
 def supply_order():
-    return sim('supply_order', CORNERS, jobs=2)
+    return sim('supply_order', CORNERS, jobs=JOBS)
 
 
 @pytest.fixture(scope='module')
 def iref_open():
-    return sim('iref_open', CORNERS, jobs=2)
+    return sim('iref_open', CORNERS, jobs=JOBS)
 
 
 @pytest.mark.parametrize('corner', CORNERS.split(','))

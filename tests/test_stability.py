@@ -7,14 +7,14 @@ figures that benches/sparam_post.py prints: k_min > 1, delta_max < 1, mu_min > 1
 K >= 1.2 is printed beside them (a miss of the aim is listed in signoff/pending, not failed here)."""
 import pytest
 
-from signoff_run import sim
+from signoff_run import sim, JOBS
 
 CORNERS = 'tt,slow_hot,slow_cold,fast_hot,fast_cold'
 
 
 @pytest.fixture(scope='module')
 def sparam():
-    return sim('sparam', CORNERS, jobs=2)
+    return sim('sparam', CORNERS, jobs=JOBS)
 
 
 @pytest.mark.parametrize('corner', CORNERS.split(','))

@@ -9,7 +9,7 @@ VDDL, to which the loads and the upper protection diodes return, must stay below
 and 60 GHz."""
 import pytest
 
-from signoff_run import sim
+from signoff_run import sim, JOBS
 
 CORNERS = 'tt,slow_cold,fast_hot'
 Q_MAX = 1.5
@@ -18,7 +18,7 @@ Z_RF_MAX = 2.0
 
 @pytest.fixture(scope='module')
 def supply_z():
-    return sim('supply_z', CORNERS, jobs=2)
+    return sim('supply_z', CORNERS, jobs=JOBS)
 
 
 @pytest.mark.parametrize('corner', CORNERS.split(','))

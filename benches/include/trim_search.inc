@@ -8,7 +8,10 @@
 * Its transients integrate with gear at reltol 1e-4: with the trapezoid rule the master npn13G2
 * (0.75 mA, self-heating) stopped on "timestep too small" in 2 of 16 mismatch samples (dr1_ratio,
 * tt), with gear alone in 1 of 16 at tt and 1 of 16 at slow_hot; the deck's own analyses after the
-* search run with the default trapezoid rule and reltol again.
+* search run with the default trapezoid rule and reltol again. The step is capped at 50 ps: with
+* ngspice's default cap (the 0.1 ns print step) gear still stopped on "timestep too small" at the
+* master in a quiescent circuit (no node moved before the clock edge) at slow_cold and fast_cold
+* (trial 56, 3.6 ns) and in 2 of 16 dr1_ratio seeds at tt; 50 ps and 25 ps both ran through.
 .control
 op
 option method=gear reltol=1e-4
@@ -31,7 +34,7 @@ foreach trim_bit 32 16 8 4 2 1
   let trim_b = trim_try - 2*floor(trim_try/2)
   alter vtc0 = trim_b*$trim_vl
   set trim_trial = "$&trim_try"
-  tran 0.1n 40n
+  tran 0.1n 40n 0 50p
   let trim_n = length(v(cmp_out))
   let trim_o = v(cmp_out)[trim_n - 1]
   if trim_o < $trim_vl/2

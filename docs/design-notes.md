@@ -337,6 +337,20 @@ benches run them; figures are schematic unless "extracted" is said.
    against the 2 fF estimate (Protection-half layout, below); the pad-side terminal
    capacitance of the pair went from 75.4 to 96.6 fF and the 24 GHz reflection minimum from 23.5
    to 20.5 GHz at tt. Fix: the ladder re-tuned on the extracted half (Lsh, Ls, C_B).
+10. **The trim search stopped on "timestep too small" at the master (CI of commit 095bb2f).**
+   sparam at slow_cold and fast_cold (trial code 56, 3.6 ns) and 2 of 16 dr1_ratio seeds at tt
+   stopped at xbias.xqm with gear at reltol 1e-4, in a circuit where no node moved before the clock
+   edge (scratch rerun of the slow_cold deck: every bias node flat to 5 digits over 40 ns). Cause:
+   ngspice's default step cap (the 0.1 ns print step) on the self-heating npn13G2. Fix: the search's
+   transients cap the step at 50 ps (25, 50 and 80 ps all ran the failing trial through); sparam at
+   slow_cold and fast_cold then ran, and dr1_ratio at tt ran all 16 seeds (3 sigma 4.05 %).
+11. **p1db_24 at fast_cold misses its row with the core extracted (open).** The whole signoff run
+   of 2026-12-22 16:19 UTC (commit 095bb2f; esd_half, stage1, stage2 extracted) read -21.14 dBm at
+   fast_cold against -20, at 19.67 dB of 24 GHz gain; -17.21 to -19.54 dBm at the other corners.
+   Attempts on record: the first re-tune and stage two at 9 mA (items 4 and 6: -20.43 dBm at 18.98
+   dB on the schematic), the smaller stage-one C_E plates (item 3), and the re-tune on the extracted
+   stages (-20.7 dBm in the scratch harness with the b18 tuning; stage-one C_E 12 um made S11 at
+   24 GHz -5.85 dB at fast_cold and was not kept). Still missed: listed in signoff/pending.
 
 ## Protection-half layout
 
