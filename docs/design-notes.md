@@ -345,7 +345,7 @@ benches run them; figures are schematic unless "extracted" is said.
    transients cap the step at 50 ps (25, 50 and 80 ps all ran the failing trial through); sparam at
    slow_cold and fast_cold then ran, and dr1_ratio at tt ran all 16 seeds (3 sigma 4.05 %).
 11. **p1db_24 at fast_cold misses its row with the core extracted (open).** The whole signoff run
-   of 2026-12-22 16:19 UTC (commit 095bb2f; esd_half, stage1, stage2 extracted) read -21.14 dBm at
+   of 2026-12-22 16:19 UTC (inputs as in 69c2824; esd_half, stage1, stage2 extracted) read -21.14 dBm at
    fast_cold against -20, at 19.67 dB of 24 GHz gain; -17.21 to -19.54 dBm at the other corners.
    Attempts on record: the first re-tune and stage two at 9 mA (items 4 and 6: -20.43 dBm at 18.98
    dB on the schematic), the smaller stage-one C_E plates (item 3), and the re-tune on the extracted
