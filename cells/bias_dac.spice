@@ -164,8 +164,10 @@ XRBM2 BM1 BM2 GND rppd w=0.5u l=15.48u
 XRBM3 BM2 BM3 GND rppd w=0.5u l=15.48u
 XRBM4 BM3 BM GND rppd w=0.5u l=15.48u
 XREM EM GND GND rppd w=1u l=0.765u              ; RE_U 267 ohm
-* bias line decoupling, 2.5 pF MIM (40.8 um square, 2.6 ohm at 24 GHz; 3 x 2.5 pF keeps the
-* replica's settling <= 33 ns at the slow corners, 3 x 4 pF took 44.5 ns). Each tap leaves the
+* bias line decoupling, 2.5 pF MIM (40.8 um square, 2.6 ohm at 24 GHz; 3 x 2.5 pF settled the
+* first cut's replica in <= 33 ns at the slow corners, 3 x 4 pF took 44.5 ns; with the re-cut and
+* the extracted stages dac_settle reads 62.7 / 70.7 / 76.4 ns at tt / slow_hot / slow_cold against
+* the 45 ns budget: listed in signoff/pending). Each tap leaves the
 * line through its own rppd with equal R x emitters (320 ohm emitter) and, for VB1/VB2, its own
 * 2.5 pF MIM: the stages' feeds are isolated at RF and every tap drops the same (< 0.5 mV).
 XCBL BL GND cap_cmim w=40.8u l=40.8u

@@ -59,8 +59,8 @@ XCX6 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 XCX7 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 XCX8 XCB GND GND cap_rfcmim w=10e-6 l=10e-6
 XRBL MID GND GND rppd w=1e-6 l=38.89e-6        ; 10 kohm bleeder (DR-3)
-* --- load, sized with the 50 ohm port: 100 ohm || 50 ohm = 33 ohm at RF, 0.8 V drop at 8 mA;
-*     8 mA x 33 ohm = 0.27 V peak at the port sets the output P1dB (DR-9)
+* --- load, sized with the 50 ohm port: 100 ohm || 50 ohm = 33 ohm at RF, 0.9 V drop at 9 mA;
+*     9 mA x 33 ohm = 0.3 V peak at the port sets the output P1dB (DR-9)
 XRL LD C2 GND rppd w=10e-6 l=3.13e-6        ; 100 ohm
 * --- output block (bottom plate on the port side, which the 50 ohm load holds)
 XCO C2 OUT GND cap_rfcmim w=26.72e-6 l=26.72e-6      ; 0.6 pF

@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 """Datasheet plot: 24 GHz gain against available input power, from the p1db.dat that
 benches/p1db.sp writes (pairs of input dBm and output amplitude in volts across 50 ohm).
-Usage: python3 docs/plots/plot_p1db.py build/signoff/okadualband.sim.p1db/spec/p1db/tt/p1db.dat docs/plots/p1db_tt.png"""
+Usage: python3 docs/plots/plot_p1db.py RUN/spec/p1db/tt/p1db.dat docs/plots/p1db_tt.png"""
 import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+
+
+# what ran: the drawn cells of the models configuration run extracted in every RF bench
+TITLE = "24 GHz compression, tt, core extracted"
 
 
 def main(src, dst):
@@ -21,7 +25,7 @@ def main(src, dst):
     ax.axvline(-20, color="0.5", lw=0.6, ls=":")
     ax.set_xlabel("available input power at 24 GHz (dBm)")
     ax.set_ylabel("gain (dB)")
-    ax.set_title("24 GHz compression, schematic, tt, after calibration")
+    ax.set_title(TITLE)
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(dst)

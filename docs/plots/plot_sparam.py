@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 """Datasheet plot: S11 and S21 of the whole receive input (ladder + lna) after calibration,
 from the Touchstone file that benches/sparam.sp writes. Usage:
-  python3 docs/plots/plot_sparam.py build/signoff/okadualband.sim.sparam/spec/sparam/tt/lna.s2p docs/plots/sparam_tt.png"""
+  python3 docs/plots/plot_sparam.py RUN/spec/sparam/tt/lna.s2p docs/plots/sparam_tt.png"""
 import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import skrf as rf
+
+
+# what ran: the drawn cells of the models configuration run extracted in every RF bench
+TITLE = "okadualband input, tt, core extracted, after calibration"
 
 
 def main(src, dst):
@@ -24,7 +28,7 @@ def main(src, dst):
     ax.set_ylim(-30, 20)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("dB")
-    ax.set_title("okadualband input, schematic, tt, after calibration")
+    ax.set_title(TITLE)
     ax.grid(True, lw=0.3)
     ax.legend(loc="lower left")
     fig.tight_layout()

@@ -25,7 +25,8 @@ step 3.
  esd_half: npn13G2 base-collector diodes (Nx = 8, emitter tied to base): GND → node and node → VDDL, with VDDL's RF MIM units.
  Stage one 4 x npn13G2 Nx=2 (6 mA), stage two 4 x Nx=3 (9 mA), replica 4 x Nx=1 (3 mA): all at J0 = 0.75 mA per emitter.
  Inductors (Le, Lp, Ls, Lsh, the shunt-peaking Lpk1/Lpk2) are lumped Q = 12 models outside the drawn core.
- Every supply (VCCA, VCCB, VDDL) reaches the die through 0.5 nH and 0.5 Ω; each is decoupled on chip (RF units and a damped bulk branch).
+ In every bench each supply (VCCA, VCCB, VDDL) reaches the die through a pin model of 0.5 nH and 0.5 Ω
+ (benches/include/supply_pin.inc); each is decoupled on chip (RF units and a damped bulk branch).
  Every logic pin is driven or received by a kit stdcell (sg13g2_buf_1/2); the SAR runs in Icarus through ngspice's d_cosim.
 ```
 
@@ -92,8 +93,9 @@ image):
 
 `.ci/run` installs the Debian packages it uses (pinned), then runs `make test`. Other targets:
 `make bench B=<esdcap|sparam|noise|p1db|cal|chain> C=<tt|slow_hot|slow_cold|fast_hot|fast_cold>`
-runs one bench at one corner (an unknown name stops with an error), `make iref-sweep` records
-the DR-4 sweep (`docs/records/iref_lsb_fast_cold.txt`), `make rtl-test` runs the SAR's own
+runs one bench at one corner (an unknown name stops with an error), `make layout` draws the core
+(build/gds), `make iref-sweep`, `make cal-mismatch`, `make dr1-corners` and `make cmp-offset`
+write the records under `docs/records/` (failures too), `make rtl-test` runs the SAR's own
 Icarus bench.
 
 | folder | what |
@@ -101,9 +103,11 @@ Icarus bench.
 | `cells/` | one SPICE subcircuit a block: `ind_q12`, `esd_half`, `ladder`, `stage1`, `stage2`, `lna`, `bias_dac`, `comparator`, the top `okadualband` |
 | `rtl/` | `sar_cal.sv`, the SAR search (one input vector {cmp, en, clk}, one output vector {sat, done, code[5:0]}) |
 | `benches/` | the ngspice decks of the rows (`esdcap`, `sparam`, `noise`, `p1db`, `cal`, `chain`) and their Python post-processing (numpy, scikit-rf); `benches/include/` holds the trim search that every RF bench runs on its corner's transistors |
-| `tests/` | the project's own tests (pytest), their decks in `tests/cases/`, the planted fault in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits copy, the pending list |
-| `docs/` | datasheets, design notes, plots, recorded sweeps |
+| `layout/` | `core.py`, the KLayout script that draws `esd_half`, `stage1` and `stage2` from the kit's PCells |
+| `tests/` | the project's own tests (pytest), their decks in `tests/cases/`, the planted layout faults in `tests/faults/`, the record scripts |
+| `signoff/` | the configurations (`okadualband`, and `stage1`, `stage2`, `esd_half` for the drawn cells), their locked limits copies, the pending list |
+| `mk/` | the Makefile's parts (layout, RTL, comparator and sweep records) |
+| `docs/` | block datasheets, design notes, plots and their scripts, layout pictures, recorded sweeps (`records/`) |
 
 Every RF bench first finds the calibrated code by a six-step search through the transistor
 comparator and DAC on that corner's transistors (`benches/include/trim_search.inc`); `cal` and

@@ -33,6 +33,8 @@ Runs named here are scratch decks at the stated corner unless a bench is named.
    line against ~0.5 kohm of master impedance and the stages' own base-node time constants.
    Fix: 3 x 2.5 pF (still 2.6 ohm at 24 GHz): 26 ns at tt, 33 ns at slow_hot, 32 ns at
    slow_cold, 21 ns at fast_cold; with the re-cut lna (rf e476b24) 30 / 36.5 / 36.6 / 24 ns.
+   Since the J0 re-cut and the extracted stages (dac_settle, 2026-12-22 18:31-19:17 UTC): 62.7 /
+   70.7 / 76.4 ns at tt / slow_hot / slow_cold against the 45 ns budget (open, listed).
 7. **VBN 0.21 V above VDDL on a VCCB-first ramp (bench bias_powerup, tt).** Cause: the
    VDDL-absent clamp (hv nmos on VBN, its gate pulled up by a gate-grounded hv pmos) could not
    turn on until VCCB passed ~1.4 V, while R0 already fed the lv diode. Fix: R0 is fed through
@@ -95,7 +97,8 @@ once unless given `-j 2`; ngspice's `alter vsrc dc = x` leaves the source unchan
 `alter vsrc = x`); `//` starts a comment in a .control line; in a `while` loop
 `$plot.vector` is read as one variable name (write `{$plot}.vector`).
 
-Known misses of this first cut (measured, not hidden):
+Known misses of this first cut (measured, not hidden; the first cut's figures, superseded by the
+re-cut of Real supplies item 6: docs/bias_dac.md and signoff/pending carry the current ones):
 - calibrated code 33..55 over the corners (tt 42) against the plan's 34..47: the reference is
   (VCCB - V_GS) / R0, so the rppd corner (+-10 %) and the supply (+-5 %) alone give +-16 %;
   LSB <= 3.0 % and >= 8 codes spare at both ends hold.

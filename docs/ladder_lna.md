@@ -1,57 +1,67 @@
-# Ladder and LNA: block datasheet (first cut, schematic, typical)
+# Ladder and LNA: block datasheet
 
-The dual-band input: `ladder` (pad protection ladder) and `lna` (two npn13G2 cascode stages
-with their lumped inductors). Every figure below is from the **schematic** transistors at the
-**tt** corner (27 C, VCCA 2.5 V, VDDL 1.2 V) after the trim search on the bench's own
-bias_dac and comparator (code 42), run by `signoff sim signoff/okadualband.toml BENCH --corner
-tt`. Nothing here is extracted yet. HBM robustness is not simulated.
+The dual-band input: `ladder` (the pad protection ladder) and `lna` (two npn13G2 cascode stages
+with their lumped inductors). `esd_half`, `stage1` and `stage2` are drawn (layout/core.py) and
+every figure below comes from their **extracted** netlists (capacitance only, `signoff`'s PEX)
+with the rest of the input from its schematic: the ladder's C_B and inductors, the wire-load
+estimates on the nets between the drawn cells, `bias_dac` and `comparator`. Every RF bench
+feeds VCCA, VCCB and VDDL through the 0.5 nH + 0.5 ohm pin model and first finds its code by
+the trim search on that corner's transistors. HBM robustness is not simulated.
+
+Runs named below:
+- **whole run**: `signoff run signoff/okadualband.toml`, 2026-12-22 16:19 UTC, inputs as in
+  commit 69c2824 (the cells and benches are unchanged since).
+- **sparam tt**: `signoff sim signoff/okadualband.toml sparam --corner tt`, 2026-12-22 18:13 UTC.
+- **esdcap tt**: `signoff sim signoff/okadualband.toml esdcap --corner tt`, 2026-12-22 18:52 UTC.
+- **p1db tt**: `signoff sim signoff/okadualband.toml p1db --corner tt`, 2026-12-22 18:53 UTC.
 
 ## Blocks and sizes
 
-| cell | sizes |
+| cell | sizes (the reasons stand beside each device in `cells/*.spice`) |
 |---|---|
-| `ind_q12` | L1 = 0.8 L, R1 = 8.673 ohm/nH x L, L2 = 0.2 L parallel R2 = 232.25 ohm/nH x L; Q = 12.0 at 24 and 60 GHz |
-| `esd_half` | two npn13G2 Nx = 8 base-collector diodes (emitter tied to base): lower GND -> N, upper N -> VDDL |
-| `ladder` | pad wire-load estimate 20 fF, esd_half at the pad, Lsh 444 pH to GND, C_B 1.82 pF MIM (34.8 um square), Ls 176 pH, esd_half at the base |
-| `stage1` | CE 4 x npn13G2 Nx = 3 (12 emitters, 6 mA), R_E 133 ohm rppd each with 0.6 pF MIM, base feed 2.667 kohm; CB 2 x Nx = 8; load 126 ohm; cascode base: divider 11.45k / 7.8k + R3 20k into an Nx = 1 diode, 1.35 pF MIM; bleeder 10k |
-| `stage2` | equaliser R_EQ 2.3 kohm parallel C_EQ 46 fF, coupling 0.6 pF; CE 4 x Nx = 4 (16 emitters, 8 mA), R_E 100 ohm each with 70 fF MIM (partial bypass, part of the tilt); base feed 2.0 kohm; CB 2 x Nx = 8; load 100 ohm; same cascode-base scheme (divider 10.85k / 7.8k); output block 1.35 pF |
-| `lna` | stage1, Le 76 pH (E to GND), Lp 319 pH (stage one OUT to stage two IN), stage2 |
+| `ind_q12` | L1 = 0.8 L, R1 = 8.673 ohm/nH x L, L2 = 0.2 L parallel R2 = 232.25 ohm/nH x L: Q = 12.0 at 24 and 60 GHz |
+| `esd_half` (drawn) | two npn13G2 Nx = 8 base-collector diodes (emitter tied to base), GND -> N and N -> VDDL, side by side; two 20 um `cap_rfcmim` units from VDDL to GND beside the upper diode |
+| `ladder` | pad estimate 20 fF, esd_half at the pad, Lsh 211.5 pH to GND, C_B 60 um `cap_rfcmim` (~1.8 pF), Ls 127.1 pH, esd_half at the base; wire-load estimates 4 / 2 / 3 fF on RFIN / NB / B |
+| `stage1` (drawn) | CE 4 x npn13G2 Nx = 2 (8 emitters, 6 mA, 0.75 mA per emitter), R_E 2 x RE_U (133 ohm) each with a 16.35 um `cap_rfcmim` C_E; base feed 2 x RB_U (4 kohm); CB 2 x Nx = 8; load 126 ohm rppd; cascode base: divider 10.8k / 7.8k, 20k into an Nx = 1 diode, eight 10 um bypass units; bleeder 10k; VCCA decoupling four 20 um units and 4 x 2.4 pF behind 11.7 ohm |
+| `stage2` (drawn) | equaliser R_EQ 2.3 kohm parallel C_EQ ~46 fF, C_C 0.6 pF; CE 4 x Nx = 3 (12 emitters, 9 mA), R_E 3 x RE_U (89 ohm) each with an 8.45 um C_E; base feed 3 x RB_U (2.667 kohm); CB 2 x Nx = 8; load 100 ohm; output block 0.6 pF; cascode base and decoupling as stage1 (divider 10.5k / 7.8k) |
+| `lna` | stage1, Le 51.1 pH (E to GND), Lp 300.5 pH (stage one OUT to stage two IN), stage2, shunt-peaking Lpk1 312.2 pH and Lpk2 80.7 pH from VCCA to the loads' tops; wire-load estimates 3 fF on each inductor net, 20 fF on RFOUT (pad) and on each bias line |
 
-Emitter counts differ from the contract's first cut (stage one 12 instead of 16, stage two
-16 instead of 12; 28 in total, J0 = 0.5 mA/emitter, R_E x Nx = 400 ohm and R_B x emitters = 32
-kohm kept), for the output P1dB (design notes, Ladder and LNA, item 2).
+RE_U is the 267 ohm rppd unit (w 1 um, l 0.765 um) and RB_U the 8 kohm unit (w 0.5 um, l 15.48
+um), the same units as the master's and the replica's in `bias_dac` (DR-13). The drawings:
+`layout_esd_half.png`, `layout_stage1.png`, `layout_stage2.png`.
 
-## Figures (tt, schematic, after calibration)
+## Figures over the corners (whole run, core extracted, each corner after its own trim search)
 
-| bench | figure | value | spec (binding) | budget (architecture 5) |
-|---|---|---|---|---|
-| esdcap | cj0_ff (junction, both halves) | 40.72 fF | >= 40 | 40.7 |
-| esdcap | cterm_ff (terminal) | 75.37 fF | reported | |
-| sparam | s11_24_db / s11_60_db (worst in band) | -12.01 / -12.79 dB | <= -7 | <= -10 |
-| sparam | S11 minima | 23.5 GHz / 62.5 GHz | in 23-25 / 57-63 | |
-| sparam | gain24_db / gain60_db | 16.04 / 13.19 dB | >= 12 / >= 8 | 15 / 11 |
-| sparam | k_min (1-100 GHz) | 398 | > 1 | >= 1.3 |
-| sparam | ripple24_db / ripple60_db | 0.76 / 0.32 dB | stretch <= 1.5 | |
-| noise | nf24_db / nf60_db | 2.74 / 5.28 dB | <= 5 / <= 7.5 | 3.6 / 5.7 |
-| p1db | ip1db_dbm (24 GHz) | **-17.81 dBm** (budget missed by 0.8 dB) | >= -20 | >= -17 |
-| p1db | vce_peak_v (-20 dBm) | 1.240 V | <= 1.4 | |
-| DC | VCCA current (stages, dividers, bleeders) | 14.40 mA (budget missed by 0.4 mA) | | stages <= 14 mA |
+| figure | spec | tt | slow_hot | slow_cold | fast_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| trim code | | 44 | 57 | 54 | 36 | 34 |
+| s11_24 (dB, worst in 23-25 GHz) | <= -7 | -13.32 | -11.78 | -12.67 | -13.01 | -11.80 |
+| s11_60 (dB, worst in 57-63 GHz) | <= -7 | -9.49 | -12.59 | -9.98 | -8.82 | -7.25 |
+| gain_24 (dB) | >= 12 | 16.91 | 13.67 | 17.03 | 16.91 | 19.67 |
+| gain_60 (dB) | >= 8 | 13.08 | 10.11 | 14.10 | 11.51 | 14.11 |
+| nf_24 (dB) | <= 5 | 3.01 | 4.18 | 2.72 | 3.19 | 2.09 |
+| nf_60 (dB) | <= 7.5 | 5.38 | 7.26 | 4.94 | 5.68 | 3.79 |
+| K, least over 1-100 GHz | >= 1 | 243 | 315 | 230 | 258 | 196 |
+| input P1dB at 24 GHz (dBm) | >= -20 | -18.97 | -17.21 | -18.49 | -19.54 | **-21.14 (missed)** |
+| peak V_CE at -20 dBm, every npn13G2 (V) | <= 1.4 | 1.233 | 1.170 | 1.202 | 1.295 | 1.296 |
+| ripple in 23-25 / 57-63 GHz (dB, stretch 1.5) | | 0.69 / 2.61 | 0.89 / 2.38 | 0.76 / 1.58 | 0.55 / 3.07 | 0.46 / 3.15 |
 
-The S-parameter and compression curves: `plots/sparam_tt.png`, `plots/p1db_tt.png`.
+p1db_24 at fast_cold is missed and listed in `signoff/pending` with its attempts (design notes,
+Real supplies item 11): at fast_cold the 24 GHz gain is 19.67 dB and stage two's output
+compresses first. The margin aims of this step that are missed (nf_60 at slow_hot 7.26 dB
+against 7.0, S11 at 60 GHz -7.25 / -8.82 dB at fast_cold / fast_hot against -9, P1dB) are listed
+there too.
 
-DC at tt: CE V_CE 0.835 V (stage one) and 0.833 V (stage two) against the replica's 0.738 V
-(`trim` bench), emitters 0.20 V, bias line 1.068 V. Idle (no core current) at 2.625 V, scratch DC at the four
-process/temperature combinations (bcs/wcs, -40/85 C): CE 1.23-1.30 V, CB 1.31-1.38 V.
+## Typical detail (tt)
 
-Other corners (information only; this cut was tuned at tt, with slow_hot's 60 GHz noise figure
-as one more goal), each after its own trim search:
+| figure | value | run |
+|---|---|---|
+| S11 minima | 23.5 GHz and 64.5 GHz (the upper one above the 57-63 GHz band) | sparam tt |
+| \|Delta\| highest, mu least, 1-100 GHz | 0.807, 1.120 | sparam tt |
+| core current at the found code, bias line | 15.61 mA, VB1 1.102 V | sparam tt |
+| junction capacitance of both halves (cjc + cjep, DR-7) | 40.72 fF (spec >= 40) | esdcap tt |
+| capacitance at the terminals, both halves with their wiring | 96.59 fF | esdcap tt |
+| small-signal 24 GHz gain, input P1dB, peak V_CE at -20 dBm | 16.90 dB, -18.97 dBm, 1.233 V | p1db tt |
 
-| corner | code | S11 24 / 60 (dB) | gain 24 / 60 (dB) | ripple 60 (dB) | NF 24 / 60 (dB) | IP1dB (dBm) | peak V_CE (V) |
-|---|---|---|---|---|---|---|---|
-| slow_hot | 55 | -12.1 / -13.6 | 13.26 / 9.52 | 2.08 | 3.83 / 7.36 | | |
-| slow_cold | 52 | -11.7 / -12.1 | 16.49 / 14.25 | 1.17 | 2.45 / 4.81 | | |
-| fast_hot | 34 | -11.3 / -13.1 | 15.75 / 12.24 | 0.38 | 2.93 / 5.52 | | |
-| fast_cold | 33 | -10.2 / -10.5 | 18.39 / 15.63 | 0.85 | | -19.52 | 1.303 |
-
-Thin margins: NF at 60 GHz at slow_hot (0.14 dB under 7.5), IP1dB at fast_cold (0.48 dB over
--20). The S11 minima move with the corner (20.5-25.5 and 59-66.5 GHz). K > 250 everywhere.
+The S-parameter curves: `plots/sparam_tt.png` (sparam tt, `docs/plots/plot_sparam.py`). The 24 GHz
+compression curve: `plots/p1db_tt.png` (p1db tt, `docs/plots/plot_p1db.py`).
