@@ -149,4 +149,5 @@ empty HOME (2026-12-22, started 20:18 UTC): `signoff run` of esd_half, stage1 an
 SIGNOFF PASS, of okadualband SIGNOFF OPEN (every open row is in `signoff/pending`), 114 pytest
 cases passed, in 5951 s. CI aims at 30 minutes and misses it: the whole signoff run takes
 3590 s of it (the cal and chain transients with the SAR in d_cosim, 17 cal runs for the
-mismatch row) and the own tests 2212 s. The commit after it changes only this README.
+mismatch row) and the own tests 2212 s. The commits after it change only this README and the wording of `signoff/pending` (no figure, row
+or gate).
