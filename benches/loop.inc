@@ -28,7 +28,8 @@ xpvddl vddl_s vddl supply_pin
 * ---- clock: 10 MHz, 0.5 ns edges, 50 ohm source; EN: 1 ns edge, 50 ohm source
 vclk clk_s 0 pulse(0 {vddl} {t_clk} 0.5n 0.5n 49.5n 100n)
 rclk clk_s clk 50
-ven en_s 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddl})
+* EN cannot rise faster than the rail that drives it: tied to VDDL (t_en = t_vl) it follows VDDL's ramp
+ven en_s 0 pwl(0 0 {t_en} 0 {t_en+max(1n, t_vl+tr_sup-t_en)} {vddl})
 ren en_s en 50
 
 * ---- reference: the bench sinks IREF from the pin; a real sink has no compliance below

@@ -28,7 +28,9 @@ xcmp   IREF VREP clki cmpo VDDL GND comparator
 * ---- input pins and comparator output: stdcell receivers ------------------------------
 * buf_2 on CLK: it drives the comparator's clock input and the logic's clock
 xbclk  clki CLK  VDDL GND sg13g2_buf_2
-xben   eni  EN   VDDL GND sg13g2_buf_1
+xben   eni0 EN   VDDL GND sg13g2_buf_1
+* the search's enable is EN AND VCCB present (vccb_ok: held while the bias supply ramps)
+xvok   eni0 eni VCCB VDDL GND vccb_ok
 xbcmp  cmpi cmpo VDDL GND sg13g2_buf_1
 
 * ---- the logic -----------------------------------------------------------------------

@@ -16,3 +16,9 @@ cal-mismatch: setup
 # DR-1, DR-13: the replica-to-core ratio over 16 seeds at tt, slow_hot and fast_cold
 dr1-corners: setup
 	python3 tests/dr1_corners.py docs/records/dr1_ratio_corners.txt
+
+.PHONY: en-ramp
+# issue 6: EN already high as the supplies come up (EN tied to VDDL), at tt, slow_hot and
+# fast_cold, and a 2 us supply ramp at tt: the search held by vccb_ok until VCCB is present
+en-ramp: setup
+	python3 tests/en_ramp_record.py docs/records/en_ramp.txt

@@ -642,3 +642,23 @@ and the same with `--schematic`.
     computed). `signoff run signoff/stage2.toml` (drc, lvs, pex, the vce row at five corners,
     extracted): SIGNOFF PASS, vce_max 1.348 V at fast_cold (at most 1.4 V; 1.209-1.348 V over the
     corners).
+
+## Step 3: the model, the logic's bench and flow, the enable
+
+1. **EN already high while the supplies come up kept a wrong code (en_ramp, tt, 2026-12-22
+   23:53 UTC: code 56 against 44, err_pct 25.6 %, never within 5 %).** Seen in a scratch copy of
+   cal with EN tied to VDDL's ramp and the clock running from VCCA/VCCB's ramp (now
+   `tests/cases/en_ramp.sp`): the MSB was decided at 0.55-0.65 µs with VCCB at 2.2-2.5 V and the
+   bias line still charging (VREP 1.18 V, the replica nearly off), so every bit was kept; nothing
+   restarts a search once DONE is high. Cause: the DAC's unit current is (VCCB − V_GS) / R0, so a
+   search on the ramp weighs a replica current that is too low. Fix: `cells/vccb_ok.spice`, the
+   search's enable is EN AND VCCB present (an rhigh divider at 0.36 of VCCB with ~0.35 µs of RC
+   delay into an and2 on VDDL), so the SAR is held in reset until VCCB has passed ~1.7 V and the
+   delay, and a VCCB dip restarts it. After it (en_ramp, 2026-12-23 00:03-00:14 UTC): code 44 /
+   57 / 34 at tt / slow_hot / fast_cold, err_pct 0.44 / 1.44 / 0.24 %, the cal bench's codes and
+   errors at those corners (`make en-ramp`, docs/records/en_ramp.txt). What it does not cover, a
+   VCCB ramp slower than its delay from the trip point, is stated as EN timing in the datasheet:
+   with a 2 µs ramp (en_ramp_slow, tt, 00:18 UTC) the detector trips at ~1.7 V, the search still
+   runs on the ramp and keeps code 48 (err_pct 8.88 %). A longer RC delay would push the search
+   past cal's EN (0.93 µs after the supplies) and its lock time; a trip point near VCCB's final
+   value needs a reference the IP does not have. Open (signoff/pending, enable-slow-ramp).
