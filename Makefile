@@ -4,20 +4,32 @@
 #                                  24 and 60 GHz tones), printing the gains and the calibrated code
 #   make test                      the tests: signoff run on every configuration (the drawn cells, then the
 #                                  whole), the project's own tests, the pending list
-#   make bench B=sparam C=slow_hot one bench at one corner (signoff sim; not a sign-off)
+#   make bench B=sparam C=slow_hot one bench at one corner, no mismatch samples (signoff sim; not a sign-off)
 #   make iref-sweep                DR-4, DR-13: IREF across one LSB at tt and fast_cold (recorded, failures too)
 #   make cal-mismatch              cal over 16 fixed seeds at slow_hot and fast_cold (recorded, failures too)
 #   make dr1-corners               DR-1 ratio over 16 seeds at tt, slow_hot, fast_cold (recorded)
+#   make en-ramp                   EN high while the supplies ramp, tt, slow_hot, fast_cold (recorded)
+#   make model                     the Verilog-A model, compiled by OpenVAF (build/model)
+#   make model-linearity           the model's P1dB and IIP3 against frequency, both bands (recorded)
+#   make model-fault               the model with the Lp-halved fault beside the clean one (recorded)
+#   make model-cal-iref            the loop on the model over IREF -20..+20 % (recorded)
+#   make model-cal-mismatch        the loop on the model over 200 mismatch draws (recorded)
+#   make flow                      the SAR through the stock OpenROAD flow (sg13g2_stdcell)
+#   make gate-cal                  the routed netlist in place of the RTL in one cal run at tt (recorded)
+#   make gate-rtl-test             the RTL's own Icarus bench on the routed netlist
+#   make plots                     the datasheet's curves (docs/plots, docs/plots/README.md)
+#   python3 docs/datasheet.py      docs/datasheet.md from the whole signoff run (after make test)
 #
 # Set-up is part of every target: a Python venv with the pinned packages, the logic's
-# Icarus image for d_cosim and the drawn cells' GDS (mk/layout.mk). Tools used as installed:
-# signoff, ngspice, iverilog, KLayout, the kit.
+# Icarus image for d_cosim, the drawn cells' GDS (mk/layout.mk) and the model's OSDI
+# (mk/model.mk). Tools used as installed: signoff, ngspice, iverilog, KLayout, OpenVAF, yosys,
+# OpenROAD with OpenROAD-flow-scripts, the kit.
 
 SHELL   := /bin/bash
 CONFIG  := signoff/okadualband.toml
 DRAWN   := esd_half stage1 stage2
 VENV    := build/venv
-BENCHES := esdcap sparam noise p1db cal chain
+BENCHES := esdcap sparam noise p1db cal chain model logic flow
 CORNERS := tt slow_hot slow_cold fast_hot fast_cold
 B ?= chain
 C ?= tt
@@ -25,7 +37,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup demo bench check-names test test-own pending clean
 
-setup: $(VENV)/.installed rtl layout
+setup: $(VENV)/.installed rtl layout model
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -40,7 +52,7 @@ demo: setup
 	signoff sim $(CONFIG) chain --corner tt
 
 bench: check-names setup
-	signoff sim $(CONFIG) $(B) --corner $(C)
+	signoff sim $(CONFIG) $(B) --corner $(C) --samples 0
 
 check-names:
 	@case " $(BENCHES) " in *" $(B) "*) ;; *) echo "make: unknown bench '$(B)'; the benches are: $(BENCHES)" >&2; exit 2;; esac

@@ -179,8 +179,23 @@ def print_figures(f, names=None):
         print(f'{k} = {float(v)!r}' if isinstance(v, float) else f'{k} = {v}')
 
 
+def cosim_error(log='run.log'):
+    """d_cosim's complaint in the run's log when it could not load the logic's image (ngspice
+    lower-cases the deck, sim_args' path too, and goes on with the logic's outputs at 0)."""
+    f = run_dir() / log
+    if not f.is_file():
+        return None
+    for line in f.read_text(errors='replace').splitlines():
+        if 'unable to open' in line.lower():
+            return line.strip()
+    return None
+
+
 def main(names=None, data='cal.txt'):
     try:
+        bad = cosim_error()
+        if bad:
+            raise RuntimeError(f'the logic did not load: {bad}')
         t, w = read_wrdata(data, LOOP_VECTORS)
         f = loop_figures(t, w, deck_params())
     except Exception as exc:          # no data: every figure fails, none is stale

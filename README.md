@@ -7,12 +7,15 @@ protection capacitance out at 24 and at 60 GHz) co-designed with a two-stage cas
 LNA into a 50 Ω port. Its bias calibrates itself at enable: a 6-bit current-steering DAC sets
 the bias line of the stages and of an npn13G2 replica, a latch comparator compares the
 replica's current with a reference current from the board, and a SAR search in synthesisable
-SystemVerilog trims the code. This is step 2 of architecture.md section 7: the whole circuit on
-real supplies (every supply through its pin model, damped on-chip decoupling), the RF-path MIMs
-as the kit's RF model, wire-load estimates on every net nothing extracts, and the LNA core
-(`stage1`, `stage2`) and the protection half (`esd_half`) drawn from the kit's PCells and
-simulated extracted; the Verilog-A model, the logic's own bench and flow and the datasheet are
-step 3.
+SystemVerilog trims the code; its enable is EN AND VCCB present (`vccb_ok`), so a search is
+held while the bias supply ramps. The whole circuit runs on real supplies (every supply through
+its pin model, damped on-chip decoupling), with the RF-path MIMs as the kit's RF model, wire-load
+estimates on every net nothing extracts, and the LNA core (`stage1`, `stage2`) and the protection
+half (`esd_half`) drawn from the kit's PCells and simulated extracted. A Verilog-A model
+(`model/okadualband.va`, OpenVAF) fitted at each corner from block runs stands in for the
+transistors in system simulations; the SAR has its own self-checking bench around the model, an
+Icarus reset test and a routed OpenROAD flow on sg13g2_stdcell. The datasheet is
+`docs/datasheet.md`.
 
 ```
  RFIN ─┬── C_B ── Ls ──┬── [stage 1: 4 CE(R_E‖C_E)+CB, Le, R load] ── Lp ── EQ ── [stage 2: 4 CE(R_E‖C_E)+CB, R load] ── C ── RFOUT
@@ -21,7 +24,7 @@ step 3.
   (pad half)          (base half)                  master npn ── bias line ── replica npn (4 x Nx=1) ── Rrep ── VREP
                                                     ^ I_DAC                                                       │
                                           bias DAC (6 bit + DONE half unit) <── D[5:0], DONE ── SAR logic <── CMP ── comparator
-                                                                                          ^ EN, CLK               ^ VREF = VDDL − IREF·Rref
+                                                                                          ^ CLK, EN AND VCCB (vccb_ok) ^ VREF = VDDL − IREF·Rref
  esd_half: npn13G2 base-collector diodes (Nx = 8, emitter tied to base): GND → node and node → VDDL, with VDDL's RF MIM units.
  Stage one 4 x npn13G2 Nx=2 (6 mA), stage two 4 x Nx=3 (9 mA), replica 4 x Nx=1 (3 mA): all at J0 = 0.75 mA per emitter.
  Inductors (Le, Lp, Ls, Lsh, the shunt-peaking Lpk1/Lpk2) are lumped Q = 12 models outside the drawn core.
@@ -81,9 +84,11 @@ through the upper diodes into the VDDL rail's clamp (DR-2), which is outside thi
 Needs, as installed on the machine: `signoff` (the project's sign-off command; its last line
 is the verdict, and only **SIGNOFF PASS** is signed off — SIGNOFF OPEN means everything that
 failed is on the pending list), ngspice 45 with XSPICE d_cosim and its Icarus library, Icarus
-Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, python3 with venv and make. The two
+Verilog 13, OpenVAF (the model), yosys, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` (the
+SAR's flow), KLayout's Python module in `$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT`,
+python3 with venv and make. The two
 commands set up everything else (a venv with the pinned `requirements.txt`, the logic's Icarus
-image):
+image, the drawn cells' GDS, the model's OSDI):
 
     make demo     # the main job: the whole chain at typical — supplies ramp, EN rises, the SAR
                   # calibrates the bias on a 10 MHz clock, then 24 and 60 GHz tones; prints the
@@ -91,23 +96,30 @@ image):
     make test     # the tests: signoff run whole on signoff/okadualband.toml, the project's own
                   # tests (pytest), then signoff/pending
 
-`.ci/run` installs the Debian packages it uses (pinned), then runs `make test`. Other targets:
-`make bench B=<esdcap|sparam|noise|p1db|cal|chain> C=<tt|slow_hot|slow_cold|fast_hot|fast_cold>`
-runs one bench at one corner (an unknown name stops with an error), `make layout` draws the core
-(build/gds), `make iref-sweep`, `make cal-mismatch`, `make dr1-corners` and `make cmp-offset`
-write the records under `docs/records/` (failures too), `make rtl-test` runs the SAR's own
-Icarus bench.
+`.ci/run` installs the Debian packages it uses (pinned), checks the machine's tools, then runs
+`make test`. Other targets: `make bench B=<esdcap|sparam|noise|p1db|cal|chain|model|logic|flow>
+C=<tt|slow_hot|slow_cold|fast_hot|fast_cold>` runs one bench at one corner without mismatch
+samples (an unknown name stops with an error), `make layout` draws the core (build/gds), `make
+model` compiles the Verilog-A model, `make flow` runs the SAR through the stock OpenROAD flow,
+`make plots` redraws the datasheet's curves (docs/plots), and these write records under
+`docs/records/` (failures too): `make iref-sweep`, `make cal-mismatch`, `make dr1-corners`, `make
+cmp-offset`, `make en-ramp`, `make model-linearity`, `make model-fault`, `make model-cal-iref`,
+`make model-cal-mismatch`, `make gate-cal`. `make rtl-test` and `make gate-rtl-test` run the
+SAR's own Icarus bench on the RTL and on the routed netlist. After `make test`, `python3
+docs/datasheet.py` writes `docs/datasheet.md` and `python3 docs/results.py` the table above.
 
 | folder | what |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: `ind_q12`, `esd_half`, `ladder`, `stage1`, `stage2`, `lna`, `bias_dac`, `comparator`, the top `okadualband` |
+| `cells/` | one SPICE subcircuit a block: `ind_q12`, `esd_half`, `ladder`, `stage1`, `stage2`, `lna`, `bias_dac`, `comparator`, `vccb_ok` (the search's enable: EN AND VCCB present), the top `okadualband` |
+| `model/` | `okadualband.va`, the Verilog-A model (receive path and bias loop), compiled by OpenVAF; `docs/model.md` |
+| `flow/` | the one-script OpenROAD flow of the SAR on sg13g2_stdcell (`run_flow.sh`, its config, SDC and Tcl), the gate-level wrapper |
 | `rtl/` | `sar_cal.sv`, the SAR search (one input vector {cmp, en, clk}, one output vector {sat, done, code[5:0]}) |
-| `benches/` | the ngspice decks of the rows (`esdcap`, `sparam`, `noise`, `p1db`, `cal`, `chain`) and their Python post-processing (numpy, scikit-rf); `benches/include/` holds the trim search that every RF bench runs on its corner's transistors |
+| `benches/` | the ngspice decks of the rows (`esdcap`, `sparam`, `noise`, `p1db`, `cal`, `chain`) and their Python post-processing (numpy, scikit-rf); the command benches `model_bench.py` (block runs → the model's fit → model against transistors), `logic_bench.py` (the SAR around the model, the reset test) and `flow_bench.py`; `benches/include/` holds the trim search that every RF bench runs on its corner's transistors |
 | `layout/` | `core.py`, the KLayout script that draws `esd_half`, `stage1` and `stage2` from the kit's PCells |
-| `tests/` | the project's own tests (pytest), their decks in `tests/cases/`, the planted layout faults in `tests/faults/`, the record scripts |
+| `tests/` | the project's own tests (pytest), their decks in `tests/cases/`, the planted faults in `tests/faults/` (two in the layout, the Lp-halved circuit fault, the SAR polarity fault), the RTL's Icarus benches in `tests/rtl/`, the record scripts |
 | `signoff/` | the configurations (`okadualband`, and `stage1`, `stage2`, `esd_half` for the drawn cells), their locked limits copies, the pending list |
-| `mk/` | the Makefile's parts (layout, RTL, comparator and sweep records) |
-| `docs/` | block datasheets, design notes, plots and their scripts, layout pictures, recorded sweeps (`records/`) |
+| `mk/` | the Makefile's parts (layout, RTL, model, logic, flow, plots, comparator and sweep records) |
+| `docs/` | the datasheet (`datasheet.md`, generated by `datasheet.py`), block datasheets, the model's description, design notes, the plots and their scripts (`plots/`), layout pictures, recorded sweeps (`records/`) |
 
 Every RF bench first finds the calibrated code by a six-step search through the transistor
 comparator and DAC on that corner's transistors (`benches/include/trim_search.inc`); `cal` and

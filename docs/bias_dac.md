@@ -69,12 +69,12 @@ at I_rep x Rrep = IREF x Rref: 3 mA at IREF = 100 uA (Rref/Rrep = 30 from the un
 The calibrated code spans 34..57 over the corners against the architecture's 34..47: six codes
 spare at slow_hot (the >= 4 spare holds), the top of the planned range does not.
 
-![transfer](bias_dac_transfer.png)
-![settling](bias_dac_settling.png)
+![transfer](plots/bias_dac_transfer.png)
+![settling](plots/bias_dac_settling.png)
 
-Both plots: schematic bias_dac with the extracted stages as load, tt, from the dac_curve and
-dac_settle runs above (`python3 docs/plots/bias_plots.py build/runs/bias_helper/dac_curve_tt
-build/runs/bias_helper/dac_settle_tt`).
+Both plots: schematic bias_dac with the extracted stages as load, tt, from dac_curve and
+dac_settle runs made by `make plot-bias` (docs/plots/README.md names the runs; the figures in
+the tables above come from the runs named beside them).
 
 ## comparator (INP INN CLK OUT VDDL GND)
 

@@ -662,3 +662,57 @@ and the same with `--schematic`.
    runs on the ramp and keeps code 48 (err_pct 8.88 %). A longer RC delay would push the search
    past cal's EN (0.93 µs after the supplies) and its lock time; a trip point near VCCB's final
    value needs a reference the IP does not have. Open (signoff/pending, enable-slow-ramp).
+2. **The flow's clock tree lost its parasitics (flow, 2026-12-23, first runs).** Seen: 41
+   warnings when the flow read back its own parasitics: it writes the clock buffers' names
+   escaped (`clkbuf_0_in\[0\]`) and cannot read them again, so the clock nets were timed with no
+   wire load, in the flow's own final report too. Fix: `flow/sta_corner.tcl` times each corner
+   from a copy of the parasitics with the escapes removed, and fails when any driven net lacks
+   parasitics (the one unconnected dummy clock load excepted).
+3. **29 hold buffers from a setup uncertainty (flow).** Cause: the SDC's 0.25 ns clock
+   uncertainty applied to hold too, where the tree's skew is a few ps: repair added 29 delay
+   cells (139 cells, 2232 µm²). Fix: 0.25 ns for setup and 0.05 ns for hold; 111 cells, 1774.5 µm²,
+   one hold buffer, hold slack 0.373 ns (slow) and 0.128 ns (fast) (flow bench, 00:38-00:40 UTC).
+4. **d_cosim found no image under a path with capitals (logic bench, first runs).** ngspice
+   lower-cases the deck, the quoted file name of d_cosim's sim_args included; under a folder with
+   a capital d_cosim only warns "Unable to open input file", the logic's outputs stay 0 and
+   ngspice exits 0. Fix in the logic bench: relative paths, and that warning counted as a failed
+   run. cells/okadualband.spice loads `$ROOT/build/rtl/sar_cal.vvp`, so cal and chain need the
+   project under a lower-case path (CI clones into one); benches/loop_post.py now fails every
+   figure of a loop run whose log holds that warning.
+
+### The Verilog-A model (model/okadualband.va, benches/model_bench.py)
+
+1. **NF flat across the bands (tt, first fit).** Cause: a white series voltage and a white shunt
+   current at the input give an input-referred noise that changes only through |1 + S11|, so the
+   fit met neither the transistors' 3.01 dB at 24 GHz nor their 5.38 dB at 60 GHz (4.54 / 4.56 dB).
+   Fix: a second series source rising as f^2 (vn60_psd), and two of the three solved exactly
+   through 24 and 60 GHz: 3.01 / 5.38 dB.
+2. **No IIP3 from the first compression fit (tt).** Cause: the fit weighted every step alike, so
+   the deep steps (up to 5.5 dB down) set the law, which came out with k3 = 0.38, an expanding cubic
+   term: the two-tone IIP3 then moved by 2.7 dB between two levels. Fix: each step weighted by
+   1 / (0.05 dB + its compression) and k3 held below 1/3: IIP3 -7.7 dBm at tt, P1dB still within
+   0.1 dB.
+3. **The model refused at fast_cold: "Parameter y_g is out of bounds".** Cause: y_g, the constant
+   term of the input admittance's fit, came out -4.8 mS while the file bounded it at >= 0; the whole
+   Y_in stays passive (least Re Y_in 3.7 mS). Fix: y_g takes either sign, and the bench prints the
+   least Re Y_in over 0.1-200 GHz (yin_re_min_ms) and fails on any "out of bounds" in an ngspice log.
+4. **The first bench took ~15 min a corner.** Cause: the DAC's transfer at all 64 codes needed an
+   operating point with gmin stepping each (~4 s on the whole path), and p1db.sp's compression
+   transients (36 periods at 160 steps) cost ~2 min a step; the first-cut vector fit also tried
+   more poles than the data need. Fix: eight codes on the DAC's line, five compression steps of
+   16 periods at 48 steps (gains within 0.03 dB of the 36/160 ones at tt), the trim search once
+   (its code set on the sources of the later decks), the fit order raised from one until it meets
+   its tolerance: 3-5 min a corner.
+5. **S22 flat at the model's output (all corners, first cut).** Cause: a constant output
+   resistance (the mean Re Z22 over both bands, 19 ohm at tt) gave S22 = -7 dB at 60 GHz where
+   the transistors give -2.8 dB; S21 was right only into 50 ohm. Fix: a fitted output admittance
+   Y_out(s) behind the law's source, as the input's: S22 within 0.004 (complex) over 1-100 GHz.
+6. **P1dB at 60 GHz moved by 3.6 dB with that output (tt).** Cause: with the law's source y behind
+   1 / Y_out, the law's input had to carry 1 / (1 - S22), which differs between 24 and 60 GHz, so
+   the model put 60 GHz's P1dB at -11.9 dBm against the transistors' -15.8 dBm (one-off 60 GHz run
+   above). Fix: the output current Y_out (V(rfout) - y) - y / r_port, which holds V(rfout) = y
+   into 50 ohm (the law on the port's output voltage) and still shows 1 / Y_out into RFOUT:
+   -15.5 dBm.
+7. **The DAC's transfer came out one row long (tt).** Cause: `wrdata` from an operating-point
+   plot writes one row. Fix: the vectors copied into a plot of their own first, as
+   tests/cases/dac_curve.sp does.

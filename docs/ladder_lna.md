@@ -63,5 +63,6 @@ there too.
 | capacitance at the terminals, both halves with their wiring | 96.59 fF | esdcap tt |
 | small-signal 24 GHz gain, input P1dB, peak V_CE at -20 dBm | 16.90 dB, -18.97 dBm, 1.233 V | p1db tt |
 
-The S-parameter curves: `plots/sparam_tt.png` (sparam tt, `docs/plots/plot_sparam.py`). The 24 GHz
-compression curve: `plots/p1db_tt.png` (p1db tt, `docs/plots/plot_p1db.py`).
+The S-parameter curves at the five corners: `plots/sparam_corners.png` (`make plot-sparam`); NF
+across both bands: `plots/nf_bands.png` (`make plot-nf`); the 24 GHz compression curve at tt and
+fast_cold: `plots/p1db_24.png` (`make plot-p1db`). docs/plots/README.md names the run behind each.
