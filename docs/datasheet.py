@@ -37,9 +37,10 @@ FIG = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)
 
 
 def figures(folder):
-    """Every 'name = number' line a bench printed (run.log, then post.log, which wins)."""
+    """Every 'name = number' line a bench printed (run.log, then post.log, which wins; a command
+    bench's output is command.log)."""
     out = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "command.log", "post.log"):
         f = folder / name
         if f.is_file():
             for line in f.read_text(errors="replace").splitlines():
@@ -204,6 +205,17 @@ def main():
             w(f"| {cell} | {r['name']} | {bound(r.get('min'), r.get('max'), r.get('unit', ''))} | "
               + " | ".join(fmt(got[c]) if c in got else "" for c in CORNERS) + f" | {verdict} |")
     w("")
+    mf = {c: figures(run / "spec/model" / c) for c in CORNERS}
+    p_bench = table.get("p1db_24", {}).get("tt")
+    p_model = mf["tt"].get("p1db_tr_dbm")
+    if p_bench is not None and p_model is not None:
+        w(f"Two readings beside the rows: the 24 GHz P1dB quoted is the p1db bench's (single-tone "
+          f"transients stepping the input power), {fmt(p_bench)} dBm at tt; the model bench's own "
+          f"five-step compression sweep on the same transistors, made for the fit, reads "
+          f"{fmt(p_model)} dBm there (p1db_tr_dbm below). NF is judged at 24 and 60 GHz; "
+          "signoff/pending (nf60-band-edge) gives the 60 GHz band's edges at slow_hot from the NF "
+          "sweep of `make plot-nf` (nf_bands.png), not from this run.")
+        w("")
     w("## Power by supply")
     w("")
     w("After calibration, the last clock period of the cal bench (core extracted, SAR RTL in d_cosim); "
@@ -229,7 +241,6 @@ def main():
       "model_agreement holds it to the transistors' 24 GHz gain within 1 dB. Figures the model "
       "bench printed in this run:")
     w("")
-    mf = {c: figures(run / "spec/model" / c) for c in CORNERS}
     names = sorted({k for f in mf.values() for k in f})
     if names:
         w("| figure | " + " | ".join(CORNERS) + " |")

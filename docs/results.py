@@ -37,7 +37,7 @@ SOURCE = {
     "flow": "routed gates (OpenROAD, sg13g2_stdcell)",
 }
 # rows whose source is not their bench's usual one
-SOURCE_ROW = {"iip3_24": "model (two-tone run)"}
+SOURCE_ROW = {"iip3_24": "model (two-tone run)", "logic_reset": "SAR RTL, Icarus reset test"}
 
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 
