@@ -17,10 +17,12 @@ failures are written too, and the script exits 1 when any run failed or could no
 import argparse
 import datetime
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from signoff_run import figures_of  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = [("en_ramp", "tt"), ("en_ramp", "slow_hot"), ("en_ramp", "fast_cold"), ("en_ramp_slow", "tt")]
@@ -30,22 +32,13 @@ OUTSIDE_TIMING = {("en_ramp_slow", "tt")}
 # the cal bench's code at each corner (whole signoff run of 2026-12-22 21:20 UTC, docs/records of
 # the README): what a search with EN raised after the supplies keeps
 CAL_CODE = {"tt": 44, "slow_hot": 57, "fast_cold": 34}
-LINE = re.compile(r"^(en_ramp\w*) (\w+): (.*)$")
 ERR_MAX = 5.0
 
 
 def parse(log_text):
-    """{(bench, corner): {name: value}} from signoff sim's 'BENCH CORNER: a=1, b=2' lines."""
-    out = {}
-    for line in log_text.splitlines():
-        m = LINE.match(line.strip())
-        if m:
-            figs = {}
-            for item in m.group(3).split(","):
-                k, _, v = item.strip().partition("=")
-                figs[k] = float(v)
-            out[(m.group(1), m.group(2))] = figs
-    return out
+    """{(bench, corner): {name: value}} from signoff sim's printed figure lines."""
+    return {(bench, corner): figs for bench in sorted({b for b, _ in CASES})
+            for corner, figs in figures_of(bench, log_text).items()}
 
 
 def verdict(f):

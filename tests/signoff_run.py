@@ -11,16 +11,10 @@ CONFIG = 'signoff/okadualband.toml'
 JOBS = max(1, min(5, (os.cpu_count() or 2) - 1))
 
 
-def sim(bench, corners='tt', out=None, at=None, jobs=1):
-    """{corner or 'corner at': {figure: value}} from the printed 'BENCH CORNER: a=1, b=2' lines;
-    the whole output is returned beside it. One ngspice run at a time by default."""
-    cmd = ['signoff', 'sim', CONFIG, bench, '--corner', corners, '--samples', '0',
-           '-j', str(jobs), '--out', str(out or f'build/tests/{bench}')]
-    if at:
-        cmd += ['--at', at]
-    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+def figures_of(bench, text):
+    """{corner or 'corner at': {figure: value}} from signoff sim's 'BENCH CORNER: a=1, b=2' lines."""
     figures = {}
-    for line in proc.stdout.splitlines():
+    for line in text.splitlines():
         m = re.match(rf'{re.escape(bench)} (.+?): (\w+=.*)$', line)
         if not m:
             continue
@@ -32,4 +26,16 @@ def sim(bench, corners='tt', out=None, at=None, jobs=1):
             except ValueError:
                 vals[k] = v
         figures[m.group(1)] = vals
+    return figures
+
+
+def sim(bench, corners='tt', out=None, at=None, jobs=1):
+    """{corner or 'corner at': {figure: value}} from the printed 'BENCH CORNER: a=1, b=2' lines;
+    the whole output is returned beside it. One ngspice run at a time by default."""
+    cmd = ['signoff', 'sim', CONFIG, bench, '--corner', corners, '--samples', '0',
+           '-j', str(jobs), '--out', str(out or f'build/tests/{bench}')]
+    if at:
+        cmd += ['--at', at]
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    figures = figures_of(bench, proc.stdout)
     return figures, proc.stdout + proc.stderr
