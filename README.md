@@ -178,4 +178,7 @@ and chain transients with the SAR in d_cosim, 17 cal runs for the mismatch row, 
 five corners) and 322 s for its faults, and the own tests 1964 s. The commits after it change only
 this README, `docs/datasheet.md` (generated from that run), `docs/datasheet.py`, `docs/results.py`
 (the source names of two rows) and `signoff/pending` (its wording, and one open item the run
-showed: model-output-passivity); no figure, row or gate.
+showed: model-output-passivity); no figure, row or gate. One later commit moves the figure-line
+parser of `tests/signoff_run.py` into a function that `tests/en_ramp_record.py` now uses too
+(the same lines, parsed the same way; checked on the en_ramp logs and with test_makefile and
+test_post_loop, not by a second whole CI run).
