@@ -23,7 +23,7 @@ XQ1 MID B2 EI1 GND npn13G2 Nx=3
 XQ2 MID B2 EI2 GND npn13G2 Nx=3
 XQ3 MID B2 EI3 GND npn13G2 Nx=3
 XQ4 MID B2 EI4 GND npn13G2 Nx=3
-* R_E = 3 x RE_U in parallel = 89 ohm per instance (0.2 V at 2.25 mA), bypassed by C_E from ~25 GHz
+* R_E = 3 x RE_U in parallel = 89 ohm per instance (0.2 V at 2.25 mA), bypassed by C_E from ~32 GHz
 * up (R_E C_E corner): the rest of the tilt correction, deeper degeneration at 24 than at 60 GHz
 XRE1A EI1 GND GND rppd w=1e-6 l=0.765e-6       ; RE_U 267 ohm
 XRE1B EI1 GND GND rppd w=1e-6 l=0.765e-6
@@ -37,10 +37,11 @@ XRE3C EI3 GND GND rppd w=1e-6 l=0.765e-6
 XRE4A EI4 GND GND rppd w=1e-6 l=0.765e-6
 XRE4B EI4 GND GND rppd w=1e-6 l=0.765e-6
 XRE4C EI4 GND GND rppd w=1e-6 l=0.765e-6
-XCE1 EI1 GND GND cap_rfcmim w=8.45e-6 l=8.45e-6  ; ~70 fF: 1/(2 pi R_E C_E) ~ 23 GHz
-XCE2 EI2 GND GND cap_rfcmim w=8.45e-6 l=8.45e-6
-XCE3 EI3 GND GND cap_rfcmim w=8.45e-6 l=8.45e-6
-XCE4 EI4 GND GND cap_rfcmim w=8.45e-6 l=8.45e-6
+XCE1 EI1 GND GND cap_rfcmim w=7.46e-6 l=7.46e-6  ; ~55 fF: 1/(2 pi R_E C_E) ~ 32 GHz: deeper degeneration at
+*   24 GHz takes back the 24 GHz gain that the larger Lpk1 and Lp add at fast_cold (p1db_24)
+XCE2 EI2 GND GND cap_rfcmim w=7.46e-6 l=7.46e-6
+XCE3 EI3 GND GND cap_rfcmim w=7.46e-6 l=7.46e-6
+XCE4 EI4 GND GND cap_rfcmim w=7.46e-6 l=7.46e-6
 * --- common-base device: two Nx = 8 (0.5 mA/emitter), out of high injection at its low V_BC
 XQC C2 XCB MID GND npn13G2 Nx=8
 XQC2 C2 XCB MID GND npn13G2 Nx=8

@@ -33,6 +33,9 @@ DRAWN = ["esd_half", "stage1", "stage2"]
 
 SOURCE = results.SOURCE
 
+# a note printed beside a row's name in the table: the condition under which its figure holds
+ROW_NOTE = {"vce_max": "0.4 µs supply ramps"}
+
 FIG = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -111,7 +114,7 @@ def main():
         ("VCCB", "supply 2.5 V ±5 %", "bias: the DAC's reference unit, the hv mirror, the master and replica's bias"),
         ("VDDL", "supply 1.2 V ±5 %", "logic, comparator, DAC switches, the replica's load, the protection diodes' upper rail"),
         ("GND", "ground", "the RF ports' reference"),
-        ("EN", "logic in", "enable: rising starts the calibration (once VCCB is present); low clears the code"),
+        ("EN", "logic in", "enable: rising starts the calibration (once VCCB is present); the code found is then held, not tracked; low clears the code"),
         ("CLK", "logic in", "10 MHz calibration clock from the board"),
         ("IREF", "analog", "the board sinks the reference current (100 µA nominal) from this pin"),
         ("DONE", "logic out", "search finished, code held"),
@@ -122,9 +125,12 @@ def main():
     w("")
     w("## Conditions")
     w("")
-    w("VCCA and VCCB 2.5 V ±5 %, VDDL 1.2 V ±5 %, −40 to 85 °C, IREF 100 µA, CLK 10 MHz. Every "
-      "supply reaches the die through a pin model of 0.5 nH and 0.5 Ω in every bench. The corners "
-      "(signoff/okadualband.limits.toml):")
+    w("VCCA and VCCB 2.5 V ±5 %, VDDL 1.2 V ±5 %, −40 to 85 °C, IREF 100 µA, CLK 10 MHz. Each "
+      "supply ramps from 0 V to its final value in 0.4 µs or longer. A faster ramp can take the "
+      "cascode V_CE above 1.4 V at the fast corners. Every supply reaches the die through a pin "
+      "model of 0.5 nH and 0.5 Ω in every bench; the transient benches from t = 0 (cal, chain) ramp "
+      "each supply in 0.4 µs. The "
+      "corners (signoff/okadualband.limits.toml):")
     w("")
     import tomllib
     lim = tomllib.loads((ROOT / "signoff/okadualband.limits.toml").read_text())
@@ -138,7 +144,10 @@ def main():
       "(cells/vccb_ok.spice) until VCCB has passed ~1.7 V and ~0.4 µs more, so EN may rise with the "
       "supplies when VCCB's ramp from there to within 5 % of its final value takes less than ~0.4 µs; "
       "with a slower VCCB ramp raise EN once VCCB is within 5 %, or drop EN and raise it again: a "
-      "search that runs on a low VCCB keeps a code that is too high. The record "
+      "search that runs on a low VCCB keeps a code that is too high. The code found at enable is "
+      "held, not tracked. The core current then follows VCCB and the die temperature, and can leave "
+      "±5 % of target when they move across their ranges, so drop EN and raise it again after VCCB "
+      "or the temperature has moved. The record "
       "(`make en-ramp`, docs/records/en_ramp.txt, schematic with the core extracted):")
     w("")
     rec = ROOT / "docs/records/en_ramp.txt"
@@ -185,7 +194,8 @@ def main():
             state = "missed (signoff/pending)"
         cells = ["" if samples else (fmt(got[c]) if c in got else "") for c in CORNERS]
         typ = fmt(got["tt"]) if "tt" in got else ""
-        w(f"| {name}{' (stretch)' if stretch else ''} | {bound(low, high, unit)} | {typ} | "
+        note = f" ({ROW_NOTE[name]})" if name in ROW_NOTE else ""
+        w(f"| {name}{' (stretch)' if stretch else ''}{note} | {bound(low, high, unit)} | {typ} | "
           f"{fmt(wv)} ({wk}) | " + " | ".join(cells) + f" | {source} | {state} |")
     w("")
     w("The drawn cells' own rows (configurations of kind analog, extracted):")
@@ -204,6 +214,14 @@ def main():
             got = ctab.get(r["name"], {})
             w(f"| {cell} | {r['name']} | {bound(r.get('min'), r.get('max'), r.get('unit', ''))} | "
               + " | ".join(fmt(got[c]) if c in got else "" for c in CORNERS) + f" | {verdict} |")
+    w("")
+    w("The specification's ranges also allow resistors and capacitors to move against the transistors. "
+      "The RF rows at those two crossings (signoff/crossings.toml, core extracted; cross_slow_hot: MOS ss, "
+      "npn13G2 wcs, rppd and MIM bcs, 2.375 V / 1.14 V, 85 °C; cross_fast_cold: MOS ff, npn13G2 bcs, rppd "
+      "and MIM wcs, 2.625 V / 1.26 V, −40 °C), each after its own trim search:")
+    w("")
+    w("\n".join(results.crossing_lines()[1:]) if (results.CROSS_RUN / "spec/values.csv").is_file()
+      else "signoff/crossings.toml was not run with this run.")
     w("")
     mf = {c: figures(run / "spec/model" / c) for c in CORNERS}
     p_bench = table.get("p1db_24", {}).get("tt")

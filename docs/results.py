@@ -22,6 +22,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build/signoff/okadualband"
+CROSS_RUN = ROOT / "build/signoff/crossings"
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold"]
 # where each bench's figures come from, in this configuration (signoff/okadualband.toml): the
 # drawn cells run extracted in every bench that holds them, the rest of the circuit schematic
@@ -55,6 +56,36 @@ def figure_of(name):
     import tomllib
     data = tomllib.loads((ROOT / "signoff/okadualband.limits.toml").read_text())
     return next(row["figure"] for row in data["spec"] if row["name"] == name)
+
+
+def crossing_lines():
+    """The table of signoff/crossings.toml's run (the RF rows at the crossings of passives against
+    transistors), or a line saying that no finished run of it is here."""
+    import tomllib
+    values, report = CROSS_RUN / "spec/values.csv", CROSS_RUN / "report.json"
+    if not values.is_file() or not report.is_file():
+        return ["", "*No finished run of `signoff run signoff/crossings.toml` was here when this table was written.*"]
+    conf = tomllib.loads((ROOT / "signoff/crossings.toml").read_text())
+    corners = [c["name"] for c in conf["corner"]]
+    table = defaultdict(dict)
+    for row in csv.DictReader(values.open()):
+        table[row["row"]][row["where"]] = float(row["value"])
+    stamp, commit = run_stamp(report)
+    verdict = json.loads(report.read_text())["verdict"]
+    lines = ["", f"*The same RF rows at the crossings of passives against transistors (`signoff/crossings.toml`: "
+             "cross_slow_hot is MOS ss, npn13G2 wcs, rppd and MIM bcs, 2.375 V / 1.14 V, 85 °C; cross_fast_cold is "
+             "MOS ff, npn13G2 bcs, rppd and MIM wcs, 2.625 V / 1.26 V, −40 °C), core extracted, from "
+             f"`signoff run signoff/crossings.toml` of {stamp} ({commit}, verdict {verdict}).*", "",
+             "| row | limit | " + " | ".join(corners) + " | state |", "|---|---|" + "---|" * len(corners) + "---|"]
+    for spec in conf["spec"]:
+        low, high, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
+        got = table.get(spec["name"], {})
+        bound = " ".join(filter(None, [f"≥ {low:g}" if low is not None else "", f"≤ {high:g}" if high is not None else ""])) + f" {unit}"
+        ok = bool(got) and all((low is None or v >= low) and (high is None or v <= high) for v in got.values())
+        state = ("met" if ok else "missed") if got else "not measured in this run"
+        lines.append(f"| {spec['name']} | {bound.strip()} | " + " | ".join(f"{got[c]:.4g}" if c in got else "" for c in corners)
+                     + f" | {state} |")
+    return lines
 
 
 def run_stamp(report):
@@ -122,6 +153,7 @@ def main():
         if samples:
             cells = [""] * len(CORNERS)
         lines.append(f"| {name}{' (stretch)' if stretch else ''} | {bound.strip()} | " + " | ".join(cells) + f" | {mism} | {state} |")
+    lines += crossing_lines()
     lines.append(END)
     readme = ROOT / "README.md"
     text = readme.read_text()

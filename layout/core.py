@@ -406,7 +406,7 @@ def stage2(ly):
         "XRB": {"w": 0.5, "l": 15.48, "n": 3},     # RB_U 8 kohm
         "XQ": {"Nx": 3},                           # CE, four instances
         "XRE": {"w": 1.0, "l": 0.765, "n": 3},     # RE_U 267 ohm, per CE
-        "XCE": {"w": 8.45},                       # C_E ~70 fF per CE
+        "XCE": {"w": 7.46},                       # C_E ~55 fF per CE
         "XQC": {"Nx": 8},                          # CB, two instances
         "XQD": {"Nx": 1},                          # the CB base's diode
         "XR1": {"w": 1.0, "l": 41.0},              # 10.5 kohm
