@@ -29,3 +29,14 @@ def test_unknown_corner_stops():
 def test_known_names_pass():
     done = make("B=sparam", "C=slow_hot")
     assert done.returncode == 0, done.stderr
+
+
+def test_crossing_corner_takes_its_benches():
+    done = make("B=noise", "C=cross_slow_hot")
+    assert done.returncode == 0, done.stderr
+
+
+def test_crossing_corner_refuses_other_benches():
+    done = make("B=p1db", "C=cross_fast_cold")
+    assert done.returncode != 0
+    assert "is not run at the crossing 'cross_fast_cold'" in done.stderr

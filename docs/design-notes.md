@@ -716,3 +716,48 @@ and the same with `--schematic`.
 7. **The DAC's transfer came out one row long (tt).** Cause: `wrdata` from an operating-point
    plot writes one row. Fix: the vectors copied into a plot of their own first, as
    tests/cases/dac_curve.sp does.
+
+## The crossings of passives against transistors
+
+The locked corners move the resistors and capacitors with the transistors. The specification's
+ranges also allow the opposite pairs; `signoff/crossings.toml` now holds the RF rows there
+(cross_slow_hot: MOS ss, npn13G2 wcs, rppd and MIM bcs, 2.375 V / 1.14 V, 85 °C; cross_fast_cold:
+MOS ff, npn13G2 bcs, rppd and MIM wcs, 2.625 V / 1.26 V, −40 °C). "Held-code" runs below are a
+scratch harness outside the repository: the noise bench's deck as signoff wrote it (extracted
+core), the corner's trim code held (44 / 57 / 54 / 36 / 34 at the five corners, 48 and 41 at the
+crossings), .noise and a two-port .ac; at the crossing it read nf_60 7.6786 dB, the bench's own
+figure to the fourth digit, and at the five corners the whole run's nf_60 and gain_60.
+
+1. **nf_60 7.68 dB at cross_slow_hot against 7.5 (signoff sim noise, 2026-12-23 18:47 UTC, code
+   48).** gain_60 8.09 dB and gain_24 12.03 dB there (held code), both just above their rows.
+   Cause: the 60 GHz gain rides on the interstage resonance of Lp with stage two's 46 fF C_EQ,
+   and the MIM's bcs corner moves C_EQ 10 % down and the resonance up. One MIM group at a time
+   back at its wcs value (held code, cross_slow_hot): C_EQ 7.29 dB / 9.94 dB (NF / gain at 60
+   GHz); stage two's C_E 7.61 / 8.46; every other group (C_B, stage one's C_E, the CB bypasses,
+   C_C, C_O, the decoupling, esd_half's units) within 0.1 dB of 7.68. Lp had been tuned at the
+   wcs corner: its 60 GHz gain peaked near 300 pH at slow_hot and above 330 pH at the crossing.
+   Attempts (held code; p1db_24 at fast_cold from a four-step screen of the p1db deck, −40, −22,
+   −21 and −20 dBm, which reads −20.99 dBm for the unchanged circuit):
+   - Lp alone 10 % up (330.6 pH): 7.36 dB at the crossing, 7.27 dB at slow_hot, but 24 GHz gain
+     +0.15 dB at fast_cold and the screened p1db_24 0.105 dB lower: left out (the listed miss
+     would worsen by more than a tenth).
+   - Lp 10 % up with stage two's C_E 3 % smaller in area (8.32 um): 7.37 dB at the crossing (the
+     bench: 7.3719 dB, 19:17 UTC, stage two redrawn, drc and lvs clean), p1db_24 −21.156 dBm at
+     fast_cold (the p1db bench, 19:27 UTC), all five corners' RF rows met; left out
+     because the resonance then sat low at slow_hot: gain 5.09 dB and NF 8.50 dB at 63 GHz there
+     (held code) against 7.77 and 7.98 before.
+   - C_EQ 20 % up with stage two's C_E 30 % smaller: 7.43 dB, but gain_24 11.92 dB at the
+     crossing (row 12): left out. C_EQ up alone adds 0.5 dB of 24 GHz gain at fast_cold per 10 %.
+   Fix (kept): Lp 3 % up (309.5 pH), stage one's shunt peaking Lpk1 35 % up (421.5 pH: stage one's
+   60 GHz gain rises over both MIM corners, so stage two's noise counts less) and stage two's C_E
+   22 % smaller in area (7.46 um, R_E C_E corner ~32 GHz: the 24 GHz gain that the two inductors
+   add at fast_cold taken back). The bench at the crossing: nf_60 7.308 dB, gain_60 9.80 dB,
+   gain_24 12.07 dB (`signoff run signoff/crossings.toml`, 19:47 UTC); slow_hot nf_60 7.016 dB,
+   gain_60 11.25 dB (signoff sim, 19:47 UTC); p1db_24 −21.014 dBm at fast_cold (19:59 UTC), 0.13
+   dB better than before; stage two drc, lvs and pex clean at C_E 7.46 um (signoff run of
+   stage2.toml). The price: gain_60 at 63 GHz at slow_hot 6.37 dB (held code) and ripple_60
+   (stretch) 5.65 dB there (sparam, slow_hot, 19:47 UTC), the band's top edge lower than before.
+2. **S11 at 60 GHz at cross_fast_cold −7.12 dB (sparam, 18:48 UTC), 0.12 dB inside its row.** The
+   57 GHz edge of the skirt that DR-20 describes, with slow MIMs. After item 1's fix −7.08 dB
+   (crossings run, 19:47 UTC): still met, with less room; not mended here (DR-20's re-centring of
+   the 60 GHz match is later work, architecture section 7 step 4).

@@ -23,8 +23,8 @@ Runs named below:
 | `esd_half` (drawn) | two npn13G2 Nx = 8 base-collector diodes (emitter tied to base), GND -> N and N -> VDDL, side by side; two 20 um `cap_rfcmim` units from VDDL to GND beside the upper diode |
 | `ladder` | pad estimate 20 fF, esd_half at the pad, Lsh 211.5 pH to GND, C_B 60 um `cap_rfcmim` (~1.8 pF), Ls 127.1 pH, esd_half at the base; wire-load estimates 4 / 2 / 3 fF on RFIN / NB / B |
 | `stage1` (drawn) | CE 4 x npn13G2 Nx = 2 (8 emitters, 6 mA, 0.75 mA per emitter), R_E 2 x RE_U (133 ohm) each with a 16.35 um `cap_rfcmim` C_E; base feed 2 x RB_U (4 kohm); CB 2 x Nx = 8; load 126 ohm rppd; cascode base: divider 10.8k / 7.8k, 20k into an Nx = 1 diode, eight 10 um bypass units; bleeder 10k; VCCA decoupling four 20 um units and 4 x 2.4 pF behind 11.7 ohm |
-| `stage2` (drawn) | equaliser R_EQ 2.3 kohm parallel C_EQ ~46 fF, C_C 0.6 pF; CE 4 x Nx = 3 (12 emitters, 9 mA), R_E 3 x RE_U (89 ohm) each with an 8.45 um C_E; base feed 3 x RB_U (2.667 kohm); CB 2 x Nx = 8; load 100 ohm; output block 0.6 pF; cascode base and decoupling as stage1 (divider 10.5k / 7.8k) |
-| `lna` | stage1, Le 51.1 pH (E to GND), Lp 300.5 pH (stage one OUT to stage two IN), stage2, shunt-peaking Lpk1 312.2 pH and Lpk2 80.7 pH from VCCA to the loads' tops; wire-load estimates 3 fF on each inductor net, 20 fF on RFOUT (pad) and on each bias line |
+| `stage2` (drawn) | equaliser R_EQ 2.3 kohm parallel C_EQ ~46 fF, C_C 0.6 pF; CE 4 x Nx = 3 (12 emitters, 9 mA), R_E 3 x RE_U (89 ohm) each with a 7.46 um C_E; base feed 3 x RB_U (2.667 kohm); CB 2 x Nx = 8; load 100 ohm; output block 0.6 pF; cascode base and decoupling as stage1 (divider 10.5k / 7.8k) |
+| `lna` | stage1, Le 51.1 pH (E to GND), Lp 309.5 pH (stage one OUT to stage two IN), stage2, shunt-peaking Lpk1 421.5 pH and Lpk2 80.7 pH from VCCA to the loads' tops; wire-load estimates 3 fF on each inductor net, 20 fF on RFOUT (pad) and on each bias line |
 
 RE_U is the 267 ohm rppd unit (w 1 um, l 0.765 um) and RB_U the 8 kohm unit (w 0.5 um, l 15.48
 um), the same units as the master's and the replica's in `bias_dac` (DR-13). The drawings:

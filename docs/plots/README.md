@@ -21,9 +21,9 @@ run.log), or for a model record the time written in its header.
 
 | PNG | target | what | source | run (UTC) |
 |---|---|---|---|---|
-| sparam_corners.png | `make plot-sparam` | S11 and S21 after calibration, 1–100 GHz, five corners. Bands shaded; limits S11 ≤ −7 dB in the bands, gain ≥ 12 dB at 24 GHz and ≥ 8 dB at 60 GHz | core extracted | build/runs/plots_sparam, 2026-12-23 00:12–00:20 |
-| nf_bands.png | `make plot-nf` | NF at 290 K after calibration, 10–80 GHz, at tt, slow_hot and fast_hot (the highest-NF corners). From decks/nf_sweep.sp, the noise bench's set-up swept wider; limits 5 / 7.5 dB | core extracted | build/runs/plots_nf_sweep, 2026-12-23 00:27–00:32 |
-| p1db_24.png | `make plot-p1db` | 24 GHz gain against input power after calibration, single-tone transients, tt and fast_cold (the lowest-P1dB corner). P1dB marked; limit −20 dBm | core extracted | build/runs/plots_p1db, 2026-12-23 00:13–00:34 |
+| sparam_corners.png | `make plot-sparam` | S11 and S21 after calibration, 1–100 GHz, five corners. Bands shaded; limits S11 ≤ −7 dB in the bands, gain ≥ 12 dB at 24 GHz and ≥ 8 dB at 60 GHz | core extracted | build/runs/plots_sparam, 2026-12-23 20:06–20:15 |
+| nf_bands.png | `make plot-nf` | NF at 290 K after calibration, 10–80 GHz, at tt, slow_hot and fast_hot (the highest-NF corners). From decks/nf_sweep.sp, the noise bench's set-up swept wider; limits 5 / 7.5 dB | core extracted | build/runs/plots_nf_sweep, 2026-12-23 20:17–20:23 |
+| p1db_24.png | `make plot-p1db` | 24 GHz gain against input power after calibration, single-tone transients, tt and fast_cold (the lowest-P1dB corner). P1dB marked; limit −20 dBm | core extracted | build/runs/plots_p1db, 2026-12-23 20:33–20:48 |
 | cal_tt.png | `make plot-cal` | calibration at enable, tt: core current (clock-period mean) and code against time from EN rising; SAR RTL in d_cosim | core extracted, bias schematic | build/runs/plots_cal, 2026-12-23 00:08 |
 | code_iref_tt.png | `make plot-code-iref` | calibrated code and core-current error against IREF −20..+20 %, tt | model (docs/records/model_cal_iref_tt.txt, `make model-cal-iref`) | build/runs/model_cal_iref_tt, 2026-12-23 01:16 (redrawn 01:17) |
 | linearity_tt.png | `make plot-linearity` | input P1dB and IIP3 against frequency, 20–28 and 54–66 GHz, tt | model (docs/records/model_linearity_tt.txt, `make model-linearity`) | build/runs/model_linearity_tt, 2026-12-23 00:17–00:22 |
