@@ -215,12 +215,9 @@ def main():
             w(f"| {cell} | {r['name']} | {bound(r.get('min'), r.get('max'), r.get('unit', ''))} | "
               + " | ".join(fmt(got[c]) if c in got else "" for c in CORNERS) + f" | {verdict} |")
     w("")
-    w("The specification's ranges also allow resistors and capacitors to move against the transistors. "
-      "The RF rows at those two crossings (signoff/crossings.toml, core extracted; cross_slow_hot: MOS ss, "
-      "npn13G2 wcs, rppd and MIM bcs, 2.375 V / 1.14 V, 85 °C; cross_fast_cold: MOS ff, npn13G2 bcs, rppd "
-      "and MIM wcs, 2.625 V / 1.26 V, −40 °C), each after its own trim search:")
-    w("")
-    w("\n".join(results.crossing_lines()[1:]) if (results.CROSS_RUN / "spec/values.csv").is_file()
+    w("The specification's ranges also allow resistors and capacitors to move against the transistors; "
+      "the RF rows there, each corner after its own trim search:")
+    w("\n".join(results.crossing_lines()) if (results.CROSS_RUN / "spec/values.csv").is_file()
       else "signoff/crossings.toml was not run with this run.")
     w("")
     mf = {c: figures(run / "spec/model" / c) for c in CORNERS}

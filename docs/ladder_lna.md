@@ -9,11 +9,12 @@ feeds VCCA, VCCB and VDDL through the 0.5 nH + 0.5 ohm pin model and first finds
 the trim search on that corner's transistors. HBM robustness is not simulated.
 
 Runs named below:
-- **whole run**: `signoff run signoff/okadualband.toml`, 2026-12-22 16:19 UTC, inputs as in
-  commit 69c2824 (the cells and benches are unchanged since).
-- **sparam tt**: `signoff sim signoff/okadualband.toml sparam --corner tt`, 2026-12-22 18:13 UTC.
-- **esdcap tt**: `signoff sim signoff/okadualband.toml esdcap --corner tt`, 2026-12-22 18:52 UTC.
-- **p1db tt**: `signoff sim signoff/okadualband.toml p1db --corner tt`, 2026-12-22 18:53 UTC.
+- **whole run**: `signoff run signoff/okadualband.toml` of the CI run of 816c593, 2026-12-23 21:03
+  UTC (esd_half, stage1 and stage2 extracted); its sparam and p1db runs at tt give the typical
+  detail below.
+- **crossings run**: `signoff run signoff/crossings.toml` of the same CI run, 21:06 UTC.
+- **esdcap tt**: `signoff sim signoff/okadualband.toml esdcap --corner tt`, 2026-12-22 18:52 UTC
+  (esd_half and its bench are unchanged since).
 
 ## Blocks and sizes
 
@@ -35,33 +36,38 @@ um), the same units as the master's and the replica's in `bias_dac` (DR-13). The
 | figure | spec | tt | slow_hot | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | trim code | | 44 | 57 | 54 | 36 | 34 |
-| s11_24 (dB, worst in 23-25 GHz) | <= -7 | -13.32 | -11.78 | -12.67 | -13.01 | -11.80 |
-| s11_60 (dB, worst in 57-63 GHz) | <= -7 | -9.49 | -12.59 | -9.98 | -8.82 | -7.25 |
-| gain_24 (dB) | >= 12 | 16.91 | 13.67 | 17.03 | 16.91 | 19.67 |
-| gain_60 (dB) | >= 8 | 13.08 | 10.11 | 14.10 | 11.51 | 14.11 |
-| nf_24 (dB) | <= 5 | 3.01 | 4.18 | 2.72 | 3.19 | 2.09 |
-| nf_60 (dB) | <= 7.5 | 5.38 | 7.26 | 4.94 | 5.68 | 3.79 |
-| K, least over 1-100 GHz | >= 1 | 243 | 315 | 230 | 258 | 196 |
-| input P1dB at 24 GHz (dBm) | >= -20 | -18.97 | -17.21 | -18.49 | -19.54 | **-21.14 (missed)** |
-| peak V_CE at -20 dBm, every npn13G2 (V) | <= 1.4 | 1.233 | 1.170 | 1.202 | 1.295 | 1.296 |
-| ripple in 23-25 / 57-63 GHz (dB, stretch 1.5) | | 0.69 / 2.61 | 0.89 / 2.38 | 0.76 / 1.58 | 0.55 / 3.07 | 0.46 / 3.15 |
+| s11_24 (dB, worst in 23-25 GHz) | <= -7 | -13.41 | -11.83 | -12.74 | -13.14 | -11.94 |
+| s11_60 (dB, worst in 57-63 GHz) | <= -7 | -9.46 | -12.77 | -10.01 | -8.80 | -7.24 |
+| gain_24 (dB) | >= 12 | 16.65 | 13.29 | 16.55 | 16.95 | 19.63 |
+| gain_60 (dB) | >= 8 | 15.30 | 11.25 | 15.93 | 12.98 | 15.19 |
+| nf_24 (dB) | <= 5 | 2.98 | 4.16 | 2.70 | 3.14 | 2.06 |
+| nf_60 (dB) | <= 7.5 | 5.11 | 7.02 | 4.74 | 5.37 | 3.59 |
+| K, least over 1-100 GHz | >= 1 | 172 | 212 | 151 | 202 | 156 |
+| input P1dB at 24 GHz (dBm) | >= -20 | -18.77 | -16.97 | -18.13 | -19.45 | **-21.01 (missed)** |
+| peak V_CE at -20 dBm, every npn13G2 (V) | <= 1.4 | 1.233 | 1.169 | 1.202 | 1.294 | 1.307 |
+| ripple in 23-25 / 57-63 GHz (dB, stretch 1.5) | | 0.78 / 3.32 | 0.94 / 5.65 | 0.82 / 4.79 | 0.67 / 4.82 | 0.59 / 5.17 |
+
+At the crossings of passives against transistors (crossings run): nf_60 7.31 dB, gain_60 9.80 dB
+and gain_24 12.07 dB at cross_slow_hot, s11_60 -7.08 dB at cross_fast_cold, every RF row met
+(README, results). Lp, Lpk1 and stage two's C_E are centred between the MIM corners there (design
+notes, crossings item 1); the price is the 60 GHz band's top edge at slow_hot (gain falls toward
+63 GHz, ripple_60 5.65 dB).
 
 p1db_24 at fast_cold is missed and listed in `signoff/pending` with its attempts (design notes,
-Real supplies item 11): at fast_cold the 24 GHz gain is 19.67 dB and stage two's output
-compresses first. The margin aims of this step that are missed (nf_60 at slow_hot 7.26 dB
-against 7.0, S11 at 60 GHz -7.25 / -8.82 dB at fast_cold / fast_hot against -9, P1dB) are listed
-there too.
+Real supplies item 11): at fast_cold the 24 GHz gain is 19.63 dB and stage two's output
+compresses first. The margin aims that are missed (nf_60 at slow_hot 7.02 dB against 7.0, S11 at
+60 GHz -7.24 / -8.80 dB at fast_cold / fast_hot against -9, P1dB) are listed there too.
 
 ## Typical detail (tt)
 
 | figure | value | run |
 |---|---|---|
-| S11 minima | 23.5 GHz and 64.5 GHz (the upper one above the 57-63 GHz band) | sparam tt |
-| \|Delta\| highest, mu least, 1-100 GHz | 0.807, 1.120 | sparam tt |
-| core current at the found code, bias line | 15.61 mA, VB1 1.102 V | sparam tt |
+| S11 minima | 23.5 GHz and 64.0 GHz (the upper one above the 57-63 GHz band) | whole run (sparam, tt) |
+| \|Delta\| highest, mu least, 1-100 GHz | 0.808, 1.119 | whole run (sparam, tt) |
+| core current at the found code, bias line | 15.61 mA, VB1 1.102 V | whole run (sparam, tt) |
 | junction capacitance of both halves (cjc + cjep, DR-7) | 40.72 fF (spec >= 40) | esdcap tt |
 | capacitance at the terminals, both halves with their wiring | 96.59 fF | esdcap tt |
-| small-signal 24 GHz gain, input P1dB, peak V_CE at -20 dBm | 16.90 dB, -18.97 dBm, 1.233 V | p1db tt |
+| small-signal 24 GHz gain, input P1dB, peak V_CE at -20 dBm | 16.63 dB, -18.77 dBm, 1.233 V | whole run (p1db, tt) |
 
 The S-parameter curves at the five corners: `plots/sparam_corners.png` (`make plot-sparam`); NF
 across both bands: `plots/nf_bands.png` (`make plot-nf`); the 24 GHz compression curve at tt and
