@@ -64,11 +64,6 @@ def row_values(run):
     return table, netlist
 
 
-def bound(low, high, unit):
-    parts = [f"≥ {low:g}" if low is not None else "", f"≤ {high:g}" if high is not None else ""]
-    return (" ".join(p for p in parts if p) + f" {unit}").strip()
-
-
 def fmt(v):
     return f"{v:.4g}"
 
@@ -180,7 +175,7 @@ def main():
         bench = spec["figure"].split(".")[0]
         source = results.SOURCE_ROW.get(name) or SOURCE.get(bench, netlist.get(name, ""))
         if not got:
-            w(f"| {name} | {bound(low, high, unit)} | | | " + " | ".join("" for _ in CORNERS)
+            w(f"| {name} | {results.bound_text(low, high, unit)} | | | " + " | ".join("" for _ in CORNERS)
               + f" | {source} | not measured in this run |")
             continue
         worse = (lambda a, b: a < b) if (low is not None and high is None) else (lambda a, b: a > b)
@@ -188,14 +183,14 @@ def main():
         for k, v in got.items():
             if wv is None or worse(v, wv):
                 wk, wv = k, v
-        ok = all((low is None or v >= low) and (high is None or v <= high) for v in got.values())
+        ok = results.holds(got.values(), low, high)
         state = "met" if ok else ("missed (stretch)" if stretch else "missed (pending)")
         if f"okadualband:spec:{name}" in pending and not ok:
             state = "missed (signoff/pending)"
         cells = ["" if samples else (fmt(got[c]) if c in got else "") for c in CORNERS]
         typ = fmt(got["tt"]) if "tt" in got else ""
         note = f" ({ROW_NOTE[name]})" if name in ROW_NOTE else ""
-        w(f"| {name}{' (stretch)' if stretch else ''}{note} | {bound(low, high, unit)} | {typ} | "
+        w(f"| {name}{' (stretch)' if stretch else ''}{note} | {results.bound_text(low, high, unit)} | {typ} | "
           f"{fmt(wv)} ({wk}) | " + " | ".join(cells) + f" | {source} | {state} |")
     w("")
     w("The drawn cells' own rows (configurations of kind analog, extracted):")
@@ -212,7 +207,7 @@ def main():
         verdict = json.loads((crun / "report.json").read_text())["verdict"]
         for r in clim["spec"]:
             got = ctab.get(r["name"], {})
-            w(f"| {cell} | {r['name']} | {bound(r.get('min'), r.get('max'), r.get('unit', ''))} | "
+            w(f"| {cell} | {r['name']} | {results.bound_text(r.get('min'), r.get('max'), r.get('unit', ''))} | "
               + " | ".join(fmt(got[c]) if c in got else "" for c in CORNERS) + f" | {verdict} |")
     w("")
     w("The specification's ranges also allow resistors and capacitors to move against the transistors; "

@@ -58,6 +58,24 @@ def figure_of(name):
     return next(row["figure"] for row in data["spec"] if row["name"] == name)
 
 
+def bound_text(low, high, unit):
+    """A row's limit as the tables print it, e.g. '≥ 12 dB' or '≤ -7 dB'."""
+    return (" ".join(filter(None, [f"≥ {low:g}" if low is not None else "",
+                                   f"≤ {high:g}" if high is not None else ""])) + f" {unit}").strip()
+
+
+def holds(values, low, high):
+    """Every figure within the row's limits."""
+    return all((low is None or v >= low) and (high is None or v <= high) for v in values)
+
+
+def corner_text(corner):
+    """A corner of a configuration in words: process, bipolars, passives, supplies, temperature."""
+    return (f"MOS {corner['process']}, npn13G2 {corner.get('hbt', 'typ')}, rppd {corner.get('res', 'typ')}, "
+            f"MIM {corner.get('cap', 'typ')}, {corner['vdd']} V / {corner.get('params', {}).get('vddl', '')} V, "
+            f"{corner['temp']} °C")
+
+
 def crossing_lines():
     """The table of signoff/crossings.toml's run (the RF rows at the crossings of passives against
     transistors), or a line saying that no finished run of it is here."""
@@ -72,18 +90,15 @@ def crossing_lines():
         table[row["row"]][row["where"]] = float(row["value"])
     stamp, commit = run_stamp(report)
     verdict = json.loads(report.read_text())["verdict"]
-    lines = ["", f"*The same RF rows at the crossings of passives against transistors (`signoff/crossings.toml`: "
-             "cross_slow_hot is MOS ss, npn13G2 wcs, rppd and MIM bcs, 2.375 V / 1.14 V, 85 °C; cross_fast_cold is "
-             "MOS ff, npn13G2 bcs, rppd and MIM wcs, 2.625 V / 1.26 V, −40 °C), core extracted, from "
+    lines = ["", "*The same RF rows at the crossings of passives against transistors (`signoff/crossings.toml`: "
+             + "; ".join(f"{c['name']}: {corner_text(c)}" for c in conf["corner"]) + "), core extracted, from "
              f"`signoff run signoff/crossings.toml` of {stamp} ({commit}, verdict {verdict}).*", "",
              "| row | limit | " + " | ".join(corners) + " | state |", "|---|---|" + "---|" * len(corners) + "---|"]
     for spec in conf["spec"]:
         low, high, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
         got = table.get(spec["name"], {})
-        bound = " ".join(filter(None, [f"≥ {low:g}" if low is not None else "", f"≤ {high:g}" if high is not None else ""])) + f" {unit}"
-        ok = bool(got) and all((low is None or v >= low) and (high is None or v <= high) for v in got.values())
-        state = ("met" if ok else "missed") if got else "not measured in this run"
-        lines.append(f"| {spec['name']} | {bound.strip()} | " + " | ".join(f"{got[c]:.4g}" if c in got else "" for c in corners)
+        state = ("met" if holds(got.values(), low, high) else "missed") if got else "not measured in this run"
+        lines.append(f"| {spec['name']} | {bound_text(low, high, unit)} | " + " | ".join(f"{got[c]:.4g}" if c in got else "" for c in corners)
                      + f" | {state} |")
     return lines
 
@@ -134,8 +149,6 @@ def main():
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for name, (low, high, unit, stretch, samples) in limits().items():
         got = table.get(name, {})
-        bound = " ".join(filter(None, [f"≥ {low:g}" if low is not None else "", f"≤ {high:g}" if high is not None else ""])) + f" {unit}"
-
         def worst(numbers):
             return min(numbers) if low is not None and high is None else max(numbers)
 
@@ -145,14 +158,14 @@ def main():
         if not got:
             state = "not built yet"
         else:
-            ok = all((low is None or v >= low) and (high is None or v <= high) for v in got.values())
+            ok = holds(got.values(), low, high)
             where = netlist.get(name, "schematic")
             bench = figure_of(name).split(".")[0]
             source = SOURCE_ROW.get(name) or SOURCE.get(bench) or ('core extracted' if where == 'schematic' else where)
             state = ("met" if ok else "missed") + f" ({source})"
         if samples:
             cells = [""] * len(CORNERS)
-        lines.append(f"| {name}{' (stretch)' if stretch else ''} | {bound.strip()} | " + " | ".join(cells) + f" | {mism} | {state} |")
+        lines.append(f"| {name}{' (stretch)' if stretch else ''} | {bound_text(low, high, unit)} | " + " | ".join(cells) + f" | {mism} | {state} |")
     lines += crossing_lines()
     lines.append(END)
     readme = ROOT / "README.md"
