@@ -173,7 +173,7 @@ against 3.91 %). Every miss is listed in `signoff/pending`.
 | DR-15 the cascode-base bypass | eight 10 µm `cap_rfcmim` units at each CB base; `tests/test_stability.py` (K, \|Δ\|, µ from 1 to 100 GHz at five corners) | met: k_min 150–212, \|Δ\| at most 0.814, µ least 1.113–1.132 over the five corners (CI run of 816c593); the K ≥ 1.2 aim holds |
 | DR-16 stage one's idle cascode | the divider top at 10.8 kΩ (design notes, Real supplies item 8); the stages' `vce` rows; vce_max over 16 seeds at fast_cold (`make cal-mismatch`) | row met, aim missed: the stages' sweeps 1.349 / 1.348 V at fast_cold (DR-3); cal's vce_max 1.362–1.371 V over 16 seeds at fast_cold (`docs/records/cal_mismatch_fast_cold.txt`, 20:16 UTC) against the 1.4 V row and the 1.36 V aim (listed) |
 | DR-17 tests of the measurement code | `tests/test_post_sparam.py`, `test_post_p1db.py`, `test_post_loop.py`, `test_post_chain.py`, `test_measure_nf.py`, `test_measure_p1db.py`, `test_measure_cj0.py`, `test_measure_trim.py` (synthetic inputs of known answer, both orders of a worst, garbled inputs) | met: these tests ran among the 114 pytest cases that passed in CI; they found the NF bench's 317 K source, scikit-rf reading NaN as −100 dB, figures rounded across their limits and two chain_post slips, each fixed (design notes, Real supplies item 7) |
-| passives against transistors | `signoff/crossings.toml`: sparam and noise at cross_slow_hot and cross_fast_cold | met: nf_60 7.31 dB (was 7.68) at cross_slow_hot after Lp, Lpk1 and stage two's C_E were centred between the MIM corners; s11_60 −7.08 dB at cross_fast_cold (CI run of 816c593) |
+| passives against transistors | `signoff/crossings.toml`: sparam and noise at cross_slow_hot and cross_fast_cold | met: nf_60 7.31 dB (was 7.68) at cross_slow_hot after Lp, Lpk1 and stage two's C_E were centred between the MIM corners; s11_60 −7.08 dB at cross_fast_cold (CI run of 816c593, core extracted) |
 | supply ramp and held code | `docs/datasheet.py` (Conditions, EN) | stated: supplies ramp in 0.4 µs or longer (the vce_max row's ramps); the code found at enable is held, so re-enable after VCCB or the temperature has moved |
 
 ## Step 3: the model, the logic and the enable
@@ -200,5 +200,9 @@ d_cosim, 17 cal runs for the mismatch row, the model bench at five corners) and 
 faults, the crossings 130 s, and the own tests 1457 s. The commits after it change this README,
 `docs/datasheet.md` and `docs/datasheet.py` (generated from that run; the crossings paragraph's
 wording), `docs/ladder_lna.md`, the design notes, the plots (redrawn from runs of 816c593's
-circuit), `signoff/pending` and two new cases in `tests/test_makefile.py` (the crossing names of
-`make bench`), which were run alone (5 passed), not by a second whole CI run.
+circuit), `signoff/pending`, `docs/results.py` (one limit formatter and check shared with the
+datasheet's generator; both outputs regenerated from the same run, equal but for the crossings'
+corner wording), and three new test cases: two in `tests/test_makefile.py` (the crossing names of
+`make bench`) and `tests/test_crossings_limits.py` (the crossings' rows equal the locked rows).
+Those were run alone (6 passed; the limits test also failed, as it must, on a copy with nf_60
+eased to 7.6 dB), not by a second whole CI run.
